@@ -70,3 +70,15 @@ signoff: all
 	done; exit $$status
 
 check: all test signoff
+
+# ------------------------------------------------------------------------------
+# Corner crossings and the trim search with node parasitics, outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: crossings tune_parasitic
+
+crossings: all
+	tclsh scripts/crossings.tcl crossings
+
+tune_parasitic: all
+	tclsh scripts/crossings.tcl tune_parasitic

@@ -3,7 +3,7 @@
 # stage_fit.tcl   stage gains, poles and feed-forward zeros from AC data
 # ------------------------------------------------------------------------------
 #
-# usage: tclsh scripts/stage_fit.tcl FILE
+# usage: tclsh scripts/stage_fit.tcl ?--band LOW HIGH? FILE
 # FILE holds rows of frequency and then Re and Im of twelve responses
 # (ngspice wrdata, one scale): the differential input, nodes 1, 2, 3 and the
 # output with the input driven (columns 0 to 4), the impedance of nodes 1, 2,
@@ -23,6 +23,10 @@
 #
 #   a1 a2 a3 a4 + f1 a3 a4 (1+s t1) + f2 a4 (1+s t1)(1+s t2)
 #               + f3 (1+s t1)(1+s t2)(1+s t3).
+#
+# A resonator on the output is no single R and C over the sweep. With --band
+# the output's load and the gains into it are fitted on the rows between LOW
+# and HIGH Hz alone, so its admittance there stands for the load.
 #
 # Feed-forward path k bypasses the stages up to k+1, so its zero belongs on
 # pole k+1. Each of p2 to p4 is paired with one zero, in the pairing whose
@@ -224,11 +228,27 @@ proc fit::roots {coefficients} {
 # the amplifier
 # ------------------------------------------------------------------------------
 
-proc fit::amplifier {rows} {
+# Rows whose frequency lies in band {low high}; all rows for an empty band.
+proc fit::in_band {rows band} {
+    if {$band eq ""} {return $rows}
+    lassign $band low high
+    set kept {}
+    foreach row $rows {
+        if {[lindex $row 0] >= $low && [lindex $row 0] <= $high} {lappend kept $row}
+    }
+    if {[llength $kept] == 0} {fail "no point of the sweep lies in the output band $low to $high Hz"}
+    return $kept
+}
+
+# The output node is fitted on the rows of band alone when one is given,
+# because a resonator load is no single R and C over the whole sweep.
+proc fit::amplifier {rows {band {}}} {
     # columns: 0 input, 1 to 3 nodes, 4 output, 5 to 8 their impedances
+    set output_rows [in_band $rows $band]
     set taus {}
     foreach column {5 6 7 8} {
-        lassign [load $rows $column] resistance tau
+        set fitted [expr {$column == 8 ? $output_rows : $rows}]
+        lassign [load $fitted $column] resistance tau
         if {$resistance <= 0 || $tau <= 0} {fail "node load [expr {$column - 4}] is not a positive R and C"}
         lappend taus $tau
     }
@@ -236,10 +256,10 @@ proc fit::amplifier {rows} {
     lassign [gains $rows 1 {0} $t1] a1
     lassign [gains $rows 9  {5} $t2] a2
     lassign [gains $rows 10 {6} $t3] a3
-    lassign [gains $rows 11 {7} $t4] a4
+    lassign [gains $output_rows 11 {7} $t4] a4
     lassign [gains $rows 2 {0} $t2 [list 1 $a2]] f1
     lassign [gains $rows 3 {0} $t3 [list 2 $a3]] f2
-    lassign [gains $rows 4 {0} $t4 [list 3 $a4]] f3
+    lassign [gains $output_rows 4 {0} $t4 [list 3 $a4]] f3
 
     # numerator, lowest power first
     set one_1 [list 1.0 $t1]
@@ -256,8 +276,18 @@ proc fit::amplifier {rows} {
 
 proc fit::report {arguments} {
     variable pi
-    if {[llength $arguments] != 1} {fail "usage: stage_fit.tcl FILE"}
-    set result [amplifier [read_sweep [lindex $arguments 0]]]
+    set usage "usage: stage_fit.tcl ?--band LOW HIGH? FILE"
+    set band {}
+    if {[lindex $arguments 0] eq "--band"} {
+        set band [lrange $arguments 1 2]
+        set arguments [lrange $arguments 3 end]
+        lassign $band low high
+        if {![string is double -strict $low] || ![string is double -strict $high] || $low <= 0 || $high <= $low} {
+            fail "the output band must be two rising frequencies in Hz: $band"
+        }
+    }
+    if {[llength $arguments] != 1} {fail $usage}
+    set result [amplifier [read_sweep [lindex $arguments 0]] $band]
 
     foreach key {a1 a2 a3 a4 f1 f2 f3} {puts [format "%s = %.4g" $key [dict get $result $key]]}
     set poles {}

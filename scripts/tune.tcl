@@ -3,8 +3,9 @@
 # tune.tcl   trim search of the centre-frequency code
 # ------------------------------------------------------------------------------
 #
-# usage: tclsh scripts/tune.tcl             run under the sign-off tool
-#        tclsh scripts/tune.tcl --log FILE  judge an ngspice log already made
+# usage: tclsh scripts/tune.tcl                  run under the sign-off tool
+#        tclsh scripts/tune.tcl --node-cap CAP   the same, CAP more on nodes A and B
+#        tclsh scripts/tune.tcl --log FILE       judge an ngspice log already made
 #
 # Under the sign-off tool the script writes one deck that measures the centre
 # frequency at each of the 32 codes, runs ngspice, and picks the code nearest
@@ -24,7 +25,7 @@ proc tune::fail {message} {
 # deck
 # ------------------------------------------------------------------------------
 
-proc tune::deck {root header netlist} {
+proc tune::deck {root header netlist {node_cap ""}} {
     variable codes
     set lines [list "Baures trim search" \
         ".include $header" \
@@ -35,13 +36,21 @@ proc tune::deck {root header netlist} {
         ".include $root/benches/lib/resonator_bench.sp" \
         ".include $root/benches/lib/boost_replica.sp" \
         "xdut vdd 0 inp inn sump sumn outp outn outp outn cmg cmg" \
-        "+ code0 code1 code2 code3 code4 vboost pd ben cen rel baures_analog" \
+        "+ code0 code1 code2 code3 code4 vboost pd ben cen rel baures_analog"]
+    if {$node_cap ne ""} {
+        lappend lines \
+            "cnode_sump sump    0 $node_cap" \
+            "cnode_sumn sumn    0 $node_cap" \
+            "cnode_bp   xdut.bp 0 $node_cap" \
+            "cnode_bn   xdut.bn 0 $node_cap"
+    }
+    lappend lines \
         ".save v(outp) v(outn) v(rboost)" \
         ".control" \
         "set num_threads=1" \
         "tran 0.2n 600n" \
         "meas tran vboost_v min v(rboost) from=450n to=600n" \
-        "set boost = \$&vboost_v"]
+        "set boost = \$&vboost_v"
     for {set code 0} {$code < $codes} {incr code} {
         lappend lines \
             "alterparam code = $code" \
@@ -59,14 +68,14 @@ proc tune::deck {root header netlist} {
     return [join $lines "\n"]
 }
 
-proc tune::simulate {} {
+proc tune::simulate {{node_cap ""}} {
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)]} {fail "$name is not set: run under the sign-off tool or give --log"}
     }
     set root [file normalize [file join [file dirname [info script]] ..]]
     set path [file join $::env(SIGNOFF_DIR) tune.sp]
     set handle [open $path w]
-    puts $handle [deck $root $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    puts $handle [deck $root $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $node_cap]
     close $handle
 
     set log [file join $::env(SIGNOFF_DIR) tune.log]
@@ -135,8 +144,14 @@ proc tune::report {arguments} {
         set log [lindex $arguments 1]
     } elseif {[llength $arguments] == 0} {
         set log [simulate]
+    } elseif {[llength $arguments] == 2 && [lindex $arguments 0] eq "--node-cap"} {
+        set node_cap [lindex $arguments 1]
+        if {![regexp {^[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?[fp]?$} $node_cap]} {
+            fail "--node-cap: '$node_cap' is not a capacitance"
+        }
+        set log [simulate $node_cap]
     } else {
-        fail "usage: tune.tcl \[--log FILE\]"
+        fail "usage: tune.tcl \[--node-cap CAP | --log FILE\]"
     }
     set result [search [read_log $log]]
     foreach key {best_code monotonic} {puts "$key = [dict get $result $key]"}

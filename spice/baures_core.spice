@@ -5,106 +5,152 @@
 * Every path is a row of unit pairs on one load. A pair drives its drain
 * inverted from its gate, so stages 2 to 4 are wired across (gate P to drain
 * N) to keep every path into a node in phase with the others.
-.subckt baures_core VDD VSS INP INN OUTP OUTN NBIAS CMG
+*
+* Node 1 is the slow node. Each feed-forward path drives the node behind the
+* stages that it bypasses, and its zero is put on that node's pole: the unit
+* counts fix the gain ratios, and the MIM capacitors of nodes 1 to 3 place
+* their poles against the output's, which the resonator sets (about 17 MHz
+* at tt). Every inner node is a res_high_po load and a MIM capacitor, and
+* every gain is a unit gm, tied to 1/R by the constant-gm bias, times a load,
+* so the three inner zeros follow their poles at every corner.
+.subckt baures_core VDD VSS INP INN OUTP OUTN NBIAS NBIASO CMG VCM
 
 * ------------------------------------------------------------------ stage 1
-* 16 units: noise, offset and the first gain
-x1a    N1P  N1N  INP  INN  NBIAS VSS baures_pair
-x1b    N1P  N1N  INP  INN  NBIAS VSS baures_pair
-x1c    N1P  N1N  INP  INN  NBIAS VSS baures_pair
-x1d    N1P  N1N  INP  INN  NBIAS VSS baures_pair
-x1e    N1P  N1N  INP  INN  NBIAS VSS baures_pair
-x1f    N1P  N1N  INP  INN  NBIAS VSS baures_pair
-x1g    N1P  N1N  INP  INN  NBIAS VSS baures_pair
-x1h    N1P  N1N  INP  INN  NBIAS VSS baures_pair
-x1i    N1P  N1N  INP  INN  NBIAS VSS baures_pair
-x1j    N1P  N1N  INP  INN  NBIAS VSS baures_pair
-x1k    N1P  N1N  INP  INN  NBIAS VSS baures_pair
-x1l    N1P  N1N  INP  INN  NBIAS VSS baures_pair
-x1m    N1P  N1N  INP  INN  NBIAS VSS baures_pair
-x1n    N1P  N1N  INP  INN  NBIAS VSS baures_pair
-x1o    N1P  N1N  INP  INN  NBIAS VSS baures_pair
-x1p    N1P  N1N  INP  INN  NBIAS VSS baures_pair
+* 6 units: gain 6 into node 1, noise 5.8 nV/rtHz at 10 MHz
+x1a       N1P  N1N  INP  INN   NBIAS VSS baures_pair
+x1b       N1P  N1N  INP  INN   NBIAS VSS baures_pair
+x1c       N1P  N1N  INP  INN   NBIAS VSS baures_pair
+x1d       N1P  N1N  INP  INN   NBIAS VSS baures_pair
+x1e       N1P  N1N  INP  INN   NBIAS VSS baures_pair
+x1f       N1P  N1N  INP  INN   NBIAS VSS baures_pair
 
 * ------------------------------------------------------------------ stage 2 and feed-forward 1
-* 5 + 2 units on node 2
-x2a    N2N  N2P  N1P  N1N  NBIAS VSS baures_pair
-x2b    N2N  N2P  N1P  N1N  NBIAS VSS baures_pair
-x2c    N2N  N2P  N1P  N1N  NBIAS VSS baures_pair
-x2d    N2N  N2P  N1P  N1N  NBIAS VSS baures_pair
-x2e    N2N  N2P  N1P  N1N  NBIAS VSS baures_pair
-xf1a   N2P  N2N  INP  INN  NBIAS VSS baures_pair
-xf1b   N2P  N2N  INP  INN  NBIAS VSS baures_pair
+* 3 + 1 units on node 2
+x2a       N2N  N2P  N1P  N1N   NBIAS VSS baures_pair
+x2b       N2N  N2P  N1P  N1N   NBIAS VSS baures_pair
+x2c       N2N  N2P  N1P  N1N   NBIAS VSS baures_pair
+xf1a      N2P  N2N  INP  INN   NBIAS VSS baures_pair
 
 * ------------------------------------------------------------------ stage 3 and feed-forward 2
-* 6 + 2 units on node 3
-x3a    N3N  N3P  N2P  N2N  NBIAS VSS baures_pair
-x3b    N3N  N3P  N2P  N2N  NBIAS VSS baures_pair
-x3c    N3N  N3P  N2P  N2N  NBIAS VSS baures_pair
-x3d    N3N  N3P  N2P  N2N  NBIAS VSS baures_pair
-x3e    N3N  N3P  N2P  N2N  NBIAS VSS baures_pair
-x3f    N3N  N3P  N2P  N2N  NBIAS VSS baures_pair
-xf2a   N3P  N3N  INP  INN  NBIAS VSS baures_pair
-xf2b   N3P  N3N  INP  INN  NBIAS VSS baures_pair
+* 1 + 3 units on node 3
+x3a       N3N  N3P  N2P  N2N   NBIAS VSS baures_pair
+xf2a      N3P  N3N  INP  INN   NBIAS VSS baures_pair
+xf2b      N3P  N3N  INP  INN   NBIAS VSS baures_pair
+xf2c      N3P  N3N  INP  INN   NBIAS VSS baures_pair
 
-* ------------------------------------------------------------------ stage 4 and feed-forward 3
-* 8 + 22 units on the output; feed-forward 3 carries the loop above 200 MHz
-x4a    OUTN OUTP N3P  N3N  NBIAS VSS baures_pair
-x4b    OUTN OUTP N3P  N3N  NBIAS VSS baures_pair
-x4c    OUTN OUTP N3P  N3N  NBIAS VSS baures_pair
-x4d    OUTN OUTP N3P  N3N  NBIAS VSS baures_pair
-x4e    OUTN OUTP N3P  N3N  NBIAS VSS baures_pair
-x4f    OUTN OUTP N3P  N3N  NBIAS VSS baures_pair
-x4g    OUTN OUTP N3P  N3N  NBIAS VSS baures_pair
-x4h    OUTN OUTP N3P  N3N  NBIAS VSS baures_pair
-xf3a   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3b   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3c   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3d   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3e   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3f   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3g   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3h   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3i   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3j   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3k   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3l   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3m   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3n   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3o   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3p   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3q   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3r   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3s   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3t   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3u   OUTP OUTN INP  INN  NBIAS VSS baures_pair
-xf3v   OUTP OUTN INP  INN  NBIAS VSS baures_pair
+* ------------------------------------------------------------------ stage 4
+* 3 units straight onto the output; node 3 sits too high for the cascodes.
+* Stage 4 and feed-forward 3 take their tail bias from NBIASO, which the CMFB
+* releases at CMFB_EN.
+x4a       OUTN OUTP N3P  N3N   NBIASO VSS baures_pair
+x4b       OUTN OUTP N3P  N3N   NBIASO VSS baures_pair
+x4c       OUTN OUTP N3P  N3N   NBIASO VSS baures_pair
+
+* ------------------------------------------------------------------ feed-forward 3
+* 40 units, the amplifier's gain-bandwidth into the output's 6 pF a side.
+* Sized at ss_cold for 33 dB at 10 MHz in place.
+xf3_00    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_01    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_02    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_03    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_04    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_05    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_06    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_07    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_08    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_09    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_10    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_11    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_12    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_13    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_14    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_15    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_16    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_17    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_18    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_19    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_20    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_21    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_22    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_23    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_24    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_25    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_26    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_27    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_28    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_29    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_30    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_31    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_32    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_33    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_34    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_35    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_36    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_37    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_38    XP   XN   INP  INN  NBIASO VSS baures_pair
+xf3_39    XP   XN   INP  INN  NBIASO VSS baures_pair
 
 * ------------------------------------------------------------------ resistor loads
-* Each load drops VDD - VCM at its node's share of the unit currents, so the
-* node sits at the next pairs' input common mode.
-xr1p   VDD  N1P  VSS sky130_fd_pr__res_high_po W=4 L=11.9    $ 1.07 kOhm, 16 units, wide for matching
-xr1n   VDD  N1N  VSS sky130_fd_pr__res_high_po W=4 L=11.9    $ 1.07 kOhm, 16 units, wide for matching
-xr2p   VDD  N2P  VSS sky130_fd_pr__res_high_po W=1 L=6.48    $ 2.43 kOhm, 7 units
-xr2n   VDD  N2N  VSS sky130_fd_pr__res_high_po W=1 L=6.48    $ 2.43 kOhm, 7 units
-xr3p   VDD  N3P  VSS sky130_fd_pr__res_high_po W=1 L=5.52    $ 2.13 kOhm, 8 units
-xr3n   VDD  N3N  VSS sky130_fd_pr__res_high_po W=1 L=5.52    $ 2.13 kOhm, 8 units
+* Each load drops about 0.5 V at tt, which keeps the next tails out of triode
+* at ff, 85 C, 1.71 V, where the unit current is 1.35 times that of tt.
+xr1p      VDD  N1P  VSS sky130_fd_pr__res_high_po W=1 L=4.934     $ 1.98 kOhm, 6 units
+xr1n      VDD  N1N  VSS sky130_fd_pr__res_high_po W=1 L=4.934
+xr2p      VDD  N2P  VSS sky130_fd_pr__res_high_po W=1 L=7.401     $ 2.78 kOhm, 4 units
+xr2n      VDD  N2N  VSS sky130_fd_pr__res_high_po W=1 L=7.401
+xr3p      VDD  N3P  VSS sky130_fd_pr__res_high_po W=1 L=7.401     $ 2.78 kOhm, 4 units
+xr3n      VDD  N3N  VSS sky130_fd_pr__res_high_po W=1 L=7.401
 
-* ------------------------------------------------------------------ compensation
-* Node 2 is the slow node (about 21 MHz). Above it feed-forward 1 and 2 take
-* over, so the loop falls at one pole. Above 100 MHz node B is no virtual
-* ground and the network loads the output with under 0.1 pF, so the output
-* capacitor, with the 0.2 pF from each output to CMG in the CMFB, sets the
-* loop crossover near 1.1 GHz.
-xc2    N2P  N2N  sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4    $ 1.5 pF across, 3 pF a side
-xco    OUTP OUTN sky130_fd_pr__cap_mim_m3_1 W=8.7  L=8.7     $ 0.15 pF across, 0.3 pF a side
+* ------------------------------------------------------------------ node capacitors
+* Across each node pair, so each side sees twice the value. Each is seven
+* times or more the device and wire capacitance on its node.
+xc1       N1P  N1N  sky130_fd_pr__cap_mim_m3_1 W=72.76 L=72.76 MF=1  $ 10.6 pF, p1 4.0 MHz
+xc2       N2P  N2N  sky130_fd_pr__cap_mim_m3_1 W=13.29 L=13.29 MF=1  $ 0.35 pF, p2 79 MHz
+xc3       N3P  N3N  sky130_fd_pr__cap_mim_m3_1 W=17.91 L=17.91 MF=1  $ 0.64 pF, p3 43 MHz
+
+* ------------------------------------------------------------------ output cascodes
+* One 4/0.3 finger for each feed-forward 3 unit. They take the units' drain
+* conductance off the output, so the network sets the output's conductance.
+xcasp     OUTP VCAS XP VSS sky130_fd_pr__nfet_01v8 L=0.3 W=160 nf=40
++         ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
++         pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
+xcasn     OUTN VCAS XN VSS sky130_fd_pr__nfet_01v8 L=0.3 W=160 nf=40
++         ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
++         pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
+
+* ------------------------------------------------------------------ cascode bias
+* XB5 is a unit device at VCM on a unit tail, so VS sits where the sources of
+* feed-forward 3 sit. Half a unit current through RS lifts VY by about 0.25 V,
+* and XB4, one cascode finger at the same current density, puts the cascode
+* sources (XP, XN) at VY. That is the units' drain-source headroom at every
+* corner, and it scales with their saturation voltage.
+xb1       PB NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2
++         ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
++         pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
+xb2       PB PB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2
++         ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
++         pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
+xb3       VCAS PB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2
++         ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
++         pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
+xb4       VCAS VCAS VY VSS sky130_fd_pr__nfet_01v8 L=0.3 W=4 nf=1
++         ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
++         pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
+xrs       VY   VS   VSS sky130_fd_pr__res_high_po W=1 L=14.803    $ 5.2 kOhm
+xb5       VDD VCM VS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4
++         ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
++         pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
+xb6       VS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4
++         ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
++         pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
+xcv       VCAS VSS  sky130_fd_pr__cap_mim_m3_1 W=15.81 L=15.81 MF=1  $ 0.5 pF
 
 * ------------------------------------------------------------------ output loads
-* 1.27 mA a side at 0.45 V of gate; L = 0.5 for output resistance
-xpp    OUTP CMG VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=128 nf=16
-+      ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+      pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
-xpn    OUTN CMG VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=128 nf=16
-+      ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
-+      pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
+* 1.9 mA a side at tt. L = 2 keeps their conductance under a seventh of the
+* network's at ff_hot, and W leaves CMG 0.3 V or more above ground at ss_cold.
+xpp       OUTP CMG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=384 nf=48
++         ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
++         pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
+xpn       OUTN CMG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=384 nf=48
++         ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
++         pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 .ends baures_core

@@ -8,8 +8,8 @@ namespace import ::tcltest::*
 set root  [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 
-proc fit {name} {
-    set output [exec tclsh [file join $::root scripts stage_fit.tcl] [file join $::cases $name] 2>@1]
+proc fit {name args} {
+    set output [exec tclsh [file join $::root scripts stage_fit.tcl] {*}$args [file join $::cases $name] 2>@1]
     set result [dict create]
     foreach line [split $output "\n"] {
         if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {dict set result $key $value}
@@ -21,8 +21,8 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-proc refused {path} {
-    expr {[catch {exec tclsh [file join $::root scripts stage_fit.tcl] $path 2>@1}] != 0}
+proc refused {path args} {
+    expr {[catch {exec tclsh [file join $::root scripts stage_fit.tcl] {*}$args $path 2>@1}] != 0}
 }
 
 # ------------------------------------------------------------------------------
@@ -60,6 +60,22 @@ test detuned {doubling f2 moves the zeros off p2 and p4} -body {
          [expr {[dict get $r zero_error_pct] > 1000}]
 } -result {1 1 1}
 
+# The series branch makes the output 1558.8 Ohm and 11.485 MHz at 10 MHz,
+# while the zeros stay where stage_cancelled.dat puts them.
+test output-band {the output is fitted at its admittance in the band} -body {
+    set r [fit stage_network.dat --band 9.99e6 1.001e7]
+    list [near [dict get $r p4_mhz] 11.485 0.01] [near [dict get $r a4] -4.676 0.005] \
+         [near [dict get $r zero_error_p4_pct] 30.60 0.1] [expr {[dict get $r zero_error_p2_pct] < 0.001}]
+} -result {1 1 1 1}
+
+test output-band-inner {the band leaves the inner nodes' fit alone} -body {
+    set whole [fit stage_cancelled.dat]
+    set banded [fit stage_cancelled.dat --band 9e6 1.1e7]
+    lmap key {p1_mhz p2_mhz p3_mhz p4_mhz zero_error_pct} {
+        near [dict get $banded $key] [dict get $whole $key] 1e-3
+    }
+} -result {1 1 1 1 1}
+
 # ------------------------------------------------------------------------------
 # inputs that must be refused
 # ------------------------------------------------------------------------------
@@ -74,6 +90,18 @@ test short-row {a row with a missing column fails} -body {
 
 test garbled-value {a value that is no number fails} -body {
     refused [file join $cases stage_garbled.dat]
+} -result 1
+
+test empty-band {a band with no point of the sweep fails} -body {
+    refused [file join $cases stage_known.dat] --band 1.01e7 1.02e7
+} -result 1
+
+test reversed-band {a band whose ends fall fails} -body {
+    refused [file join $cases stage_known.dat] --band 2e7 1e7
+} -result 1
+
+test garbled-band {a band end that is no number fails} -body {
+    refused [file join $cases stage_known.dat] --band 1e7 ten
 } -result 1
 
 cleanupTests

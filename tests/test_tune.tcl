@@ -73,4 +73,28 @@ test no-environment {outside the sign-off tool, with no log, it fails} -body {
     set failed
 } -result 1
 
+# ------------------------------------------------------------------------------
+# added node capacitance
+# ------------------------------------------------------------------------------
+
+source [file join $root scripts tune.tcl]
+
+test node-cap-deck {the option puts the capacitance on nodes A and B of both halves} -body {
+    lsearch -all -inline -glob [split [tune::deck /root header.spice cells.spice 50f] "\n"] "cnode_*"
+} -result {{cnode_sump sump    0 50f} {cnode_sumn sumn    0 50f} {cnode_bp   xdut.bp 0 50f} {cnode_bn   xdut.bn 0 50f}}
+
+test node-cap-default {without the option the deck adds nothing} -body {
+    set lines [split [tune::deck /root header.spice cells.spice] "\n"]
+    list [llength [lsearch -all -glob $lines "cnode_*"]] [llength $lines]
+} -result {0 338}
+
+test node-cap-garbled {a value that is no capacitance fails before any run} -body {
+    list [catch {exec tclsh [file join $::root scripts tune.tcl] --node-cap fifty 2>@1} output] \
+         [string match "*'fifty' is not a capacitance*" $output]
+} -result {1 1}
+
+test node-cap-missing {the option with no value fails} -body {
+    expr {[catch {exec tclsh [file join $::root scripts tune.tcl] --node-cap 2>@1}] != 0}
+} -result 1
+
 cleanupTests

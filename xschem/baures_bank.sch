@@ -11,12 +11,12 @@ E {}
 T {Fixed part} -340 -180 0 0 0.4 0.4 {}
 T {Binary units} -20 -180 0 0 0.4 0.4 {}
 T {Switches to NODE} 1160 -180 0 0 0.4 0.4 {}
-T {Keepers to VCM} 1460 -180 0 0 0.4 0.4 {}
+T {Keepers to KVCM} 1460 -180 0 0 0.4 0.4 {}
 T {Bottom plates (c1) sit on COMMON, the low-impedance side, to keep their substrate capacitance off NODE} -340 -140 0 0 0.25 0.25 {}
 
 C {devices/iopin.sym} -600 -100 0 0 {name=p1 lab=COMMON}
 C {devices/iopin.sym} -600 -70 0 0 {name=p2 lab=NODE}
-C {devices/iopin.sym} -600 -40 0 0 {name=p3 lab=VCM}
+C {devices/iopin.sym} -600 -40 0 0 {name=p3 lab=KVCM}
 C {devices/iopin.sym} -600 -10 0 0 {name=p4 lab=VSS}
 C {devices/ipin.sym} -600 30 0 0 {name=p5 lab=S0}
 C {devices/ipin.sym} -600 60 0 0 {name=p6 lab=S1}
@@ -187,52 +187,52 @@ C {devices/lab_pin.sym} 1180 800 0 0 {name=l82 lab=S0}
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l83 lab=P0}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l84 lab=VSS}
 
-T {0.42/10, gate at VDD: weak inversion, tens of MOhm, so an off bit floats at 10 MHz} 1520 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 0 0 0 {name=MK4 L=10 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {0.42/10 thin oxide, gate at VDD: weak inversion at KVCM, 2 to 90 MOhm over the corners, so an off bit floats at 10 MHz} 1520 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MK4 L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l85 lab=P4}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l86 lab=K4}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l87 lab=VCM}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l87 lab=KVCM}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l88 lab=VSS}
 
 T {0.42/10, the same keeper on every bit} 1520 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 200 0 0 {name=MK3 L=10 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MK3 L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 170 0 1 {name=l89 lab=P3}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l90 lab=K3}
-C {devices/lab_pin.sym} 1520 230 0 1 {name=l91 lab=VCM}
+C {devices/lab_pin.sym} 1520 230 0 1 {name=l91 lab=KVCM}
 C {devices/lab_pin.sym} 1520 200 0 1 {name=l92 lab=VSS}
 
 T {0.42/10} 1520 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 400 0 0 {name=MK2 L=10 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MK2 L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 370 0 1 {name=l93 lab=P2}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l94 lab=K2}
-C {devices/lab_pin.sym} 1520 430 0 1 {name=l95 lab=VCM}
+C {devices/lab_pin.sym} 1520 430 0 1 {name=l95 lab=KVCM}
 C {devices/lab_pin.sym} 1520 400 0 1 {name=l96 lab=VSS}
 
 T {0.42/10} 1520 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 600 0 0 {name=MK1 L=10 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MK1 L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 570 0 1 {name=l97 lab=P1}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l98 lab=K1}
-C {devices/lab_pin.sym} 1520 630 0 1 {name=l99 lab=VCM}
+C {devices/lab_pin.sym} 1520 630 0 1 {name=l99 lab=KVCM}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l100 lab=VSS}
 
 T {0.42/10} 1520 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 800 0 0 {name=MK0 L=10 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MK0 L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1520 770 0 1 {name=l101 lab=P0}
 C {devices/lab_pin.sym} 1480 800 0 0 {name=l102 lab=K0}
-C {devices/lab_pin.sym} 1520 830 0 1 {name=l103 lab=VCM}
+C {devices/lab_pin.sym} 1520 830 0 1 {name=l103 lab=KVCM}
 C {devices/lab_pin.sym} 1520 800 0 1 {name=l104 lab=VSS}

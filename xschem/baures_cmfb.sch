@@ -11,20 +11,24 @@ E {}
 T {Common-mode sense} -60 -520 0 0 0.4 0.4 {}
 T {100 kOhm a side: 2% of the differential load} -60 -480 0 0 0.25 0.25 {}
 T {50 fF across each resistor: keeps the sense node flat past the loop crossover} 380 -480 0 0 0.25 0.25 {}
-T {Error pair and replica pair} -60 -110 0 0 0.4 0.4 {}
-T {Error pair: two units wide, on with CMFB_EN; both of its currents reach CMG through the mirror} -60 -80 0 0 0.25 0.25 {}
-T {Replica pair: unit geometry with both gates at VCM, on with BIAS_EN; its half-unit current presets CMG} 360 -50 0 0 0.25 0.25 {}
-T {Tails: copies of the 100 uA bias diode (one and two units)} -60 220 0 0 0.25 0.25 {}
+T {Error pair and replica sink} -60 -110 0 0 0.4 0.4 {}
+T {Error pair 16/1 in eight fingers: 1.2 mV sigma, the largest share of the common-mode spread; on with CMFB_EN} -60 -80 0 0 0.25 0.25 {}
+T {Replica sink 8/0.5: half a tail unit on NBIASO, so the preset follows the output tails as they ramp} 360 -50 0 0 0.25 0.25 {}
+T {Error tail: two copies of the 100 uA bias diode} -60 220 0 0 0.25 0.25 {}
 T {Load gates} 760 -340 0 0 0.4 0.4 {}
-T {3.5/0.5 diode: 1/37 of one output load, trimmed for the lower drain voltage of the loads} 760 -310 0 0 0.25 0.25 {}
-T {Pull-up: holds the output loads off in power-down} 960 -140 0 0 0.25 0.25 {}
-T {16/0.5 mirror: 0.3 V of overdrive, pole near 700 MHz} 1360 -310 0 0 0.25 0.25 {}
+T {Replica of the output loads. 4.6/0.5 diode at 55 uA against 128/0.5 at 1.27 mA a side (1/28 in width),
+trimmed for the lower drain voltage of the loads. Re-ratio this device alone when the loads change.} 760 -310 0 0 0.25 0.25 {}
+T {Pull-up: holds the output loads off until CMFB_EN, while the output tails are off} 960 -140 0 0 0.25 0.25 {}
+T {32/1 mirror in four fingers: area for matching, 30.4/32 sets the preset share at CMG} 1360 -310 0 0 0.25 0.25 {}
 T {Loop compensation} 1360 -640 0 0 0.4 0.4 {}
 T {0.2 pF from CMG to each output: Miller on the load gates, over 80 degrees of margin at every corner.
 The two cancel for the differential signal, which sees them as part of its output capacitance.} 1360 -610 0 0 0.25 0.25 {}
 T {Tail enables} -60 300 0 0 0.4 0.4 {}
-T {Pass devices at NBIAS and pull-downs: minimum size, they carry no current} -60 330 0 0 0.25 0.25 {}
-T {Enable inverters, minimum size} 960 240 0 0 0.25 0.25 {}
+T {Pass devices at NBIAS and pull-downs carry no current. The error-tail pass device is 0.42/8
+so the tail ramps in about 30 ns and the mirror can follow it; a fast step pulls CMG down and lifts the outputs.
+NBIASO feeds the tails of stage 4 and feed-forward 3. They wait for CMFB_EN, because the loads cannot follow
+a step of 2.5 mA, and its 0.42/2 pass device ramps them in step with the replica.} -60 330 0 0 0.25 0.25 {}
+T {Enable inverter, minimum size} 960 240 0 0 0.25 0.25 {}
 
 C {devices/iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -300 -370 0 0 {name=p2 lab=VSS}
@@ -32,9 +36,9 @@ C {devices/ipin.sym} -300 -330 0 0 {name=p3 lab=OUTP}
 C {devices/ipin.sym} -300 -300 0 0 {name=p4 lab=OUTN}
 C {devices/ipin.sym} -300 -270 0 0 {name=p5 lab=VCM}
 C {devices/ipin.sym} -300 -240 0 0 {name=p6 lab=NBIAS}
-C {devices/ipin.sym} -300 -210 0 0 {name=p7 lab=BIAS_EN}
 C {devices/ipin.sym} -300 -180 0 0 {name=p8 lab=CMFB_EN}
 C {devices/opin.sym} -300 -140 0 0 {name=p9 lab=CMG}
+C {devices/opin.sym} -300 -110 0 0 {name=p10 lab=NBIASO}
 
 C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R1
 W=1
@@ -65,9 +69,9 @@ C {devices/lab_pin.sym} 600 -430 0 0 {name=l9 lab=OUTN}
 C {devices/lab_pin.sym} 600 -370 0 0 {name=l10 lab=SENSE}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-L=0.3
-W=4
-nf=4
+L=1
+W=16
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -84,9 +88,9 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l13 lab=TAIL_A}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l14 lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2
-L=0.3
-W=4
-nf=4
+L=1
+W=16
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -121,28 +125,9 @@ C {devices/lab_pin.sym} 80 150 0 0 {name=l20 lab=GATE_A}
 C {devices/lab_pin.sym} 120 180 0 0 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 120 150 0 1 {name=l22 lab=VSS}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M4
-L=0.3
-W=2
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l23 lab=VDD}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l24 lab=VCM}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l25 lab=TAIL_B}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l26 lab=VSS}
-
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M5
-L=0.3
-W=2
+L=0.5
+W=8
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -155,32 +140,13 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l27 lab=CMG}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l28 lab=VCM}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l29 lab=TAIL_B}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l28 lab=NBIASO}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l30 lab=VSS}
 
-C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=M6
-L=0.5
-W=16
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 120 0 0 {name=l31 lab=TAIL_B}
-C {devices/lab_pin.sym} 480 150 0 0 {name=l32 lab=GATE_B}
-C {devices/lab_pin.sym} 520 180 0 0 {name=l33 lab=VSS}
-C {devices/lab_pin.sym} 520 150 0 1 {name=l34 lab=VSS}
-
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M7
-L=0.5
-W=3.5
+L=1
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -212,13 +178,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l39 lab=VDD}
-C {devices/lab_pin.sym} 980 -200 0 0 {name=l40 lab=BIAS_EN}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l40 lab=CMFB_EN}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l41 lab=CMG}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l42 lab=VDD}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M9
-L=0.15
-W=1
+L=8
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -255,7 +221,7 @@ C {devices/lab_pin.sym} 220 430 0 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l50 lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M11
-L=0.15
+L=1
 W=1
 nf=1
 mult=1
@@ -269,8 +235,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 370 0 0 {name=l51 lab=NBIAS}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l52 lab=BIAS_EN}
-C {devices/lab_pin.sym} 420 430 0 0 {name=l53 lab=GATE_B}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l52 lab=CMFB_EN}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l53 lab=NBIASO}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l54 lab=VSS}
 
 
@@ -288,49 +254,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 370 0 0 {name=l59 lab=GATE_B}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l60 lab=BIAS_EN_B}
+C {devices/lab_pin.sym} 620 370 0 0 {name=l59 lab=NBIASO}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l60 lab=CMFB_EN_B}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l62 lab=VSS}
 
-
-C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=M15
-L=0.25
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1020 270 0 0 {name=l67 lab=VDD}
-C {devices/lab_pin.sym} 980 300 0 0 {name=l68 lab=BIAS_EN}
-C {devices/lab_pin.sym} 1020 330 0 0 {name=l69 lab=BIAS_EN_B}
-C {devices/lab_pin.sym} 1020 300 0 1 {name=l70 lab=VDD}
-
-C {sky130_fd_pr/nfet_01v8.sym} 1000 450 0 0 {name=M16
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1020 420 0 0 {name=l71 lab=BIAS_EN_B}
-C {devices/lab_pin.sym} 980 450 0 0 {name=l72 lab=BIAS_EN}
-C {devices/lab_pin.sym} 1020 480 0 0 {name=l73 lab=VSS}
-C {devices/lab_pin.sym} 1020 450 0 1 {name=l74 lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M17
 L=0.25
@@ -371,9 +299,9 @@ C {devices/lab_pin.sym} 1220 480 0 0 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 1220 450 0 1 {name=l82 lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M19
-L=0.5
-W=16
-nf=2
+L=1
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -390,9 +318,9 @@ C {devices/lab_pin.sym} 1420 -170 0 0 {name=l85 lab=MIRROR}
 C {devices/lab_pin.sym} 1420 -200 0 1 {name=l86 lab=VDD}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M20
-L=0.5
-W=15.2
-nf=2
+L=1
+W=30.4
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -9,9 +9,10 @@ V {}
 S {}
 E {}
 T {Unit pair} 40 -140 0 0 0.4 0.4 {}
-T {2/0.3 in two fingers: 0.33 mS a side at 42 uA, fT near 15 GHz; small for the pole at each node} 40 -100 0 0 0.25 0.25 {}
-T {16/0.5 in four fingers: copy of the 100 uA bias diode.
-With the inputs at VCM it keeps only 0.09 to 0.23 V, so it runs in the linear region at 72 to 90 uA.} 40 220 0 0 0.25 0.25 {}
+T {8/0.5 in four fingers, at the current density of the bias diode, so its gm follows the constant-gm bias.
+0.54 mS a side at 46 uA (tt), gm/Id 12, 25 fF of gate} 40 -100 0 0 0.25 0.25 {}
+T {16/0.5 in four fingers: copy of the bias diode.
+With the inputs at VCM it keeps about 0.1 V over its saturation voltage at every corner.} 40 220 0 0 0.25 0.25 {}
 
 C {devices/iopin.sym} -200 -100 0 0 {name=p1 lab=DP}
 C {devices/iopin.sym} -200 -70 0 0 {name=p2 lab=DN}
@@ -21,9 +22,9 @@ C {devices/ipin.sym} -200 40 0 0 {name=p5 lab=NBIAS}
 C {devices/iopin.sym} -200 80 0 0 {name=p6 lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M1
-L=0.3
-W=2
-nf=2
+L=0.5
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -40,9 +41,9 @@ C {devices/lab_pin.sym} 120 30 0 0 {name=l3 lab=TAIL}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l4 lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
-L=0.3
-W=2
-nf=2
+L=0.5
+W=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -22,8 +22,8 @@ xdiode    nbias  nbias  0  0  sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4
 +         ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * ------------------------------------------------------------------ amplifier
-xcore     vdd 0 bp bn outp outn nbias cmg             baures_core
-xcmfb     vdd 0 outp outn vcm nbias ben cen cmg      baures_cmfb
+xcore     vdd 0 bp bn outp outn nbias nbiaso cmg vcm            baures_core
+xcmfb     vdd 0 outp outn vcm nbias cen cmg nbiaso  baures_cmfb
 xclamp    outp outn clamp 0                           baures_clamp
 ikick     ap     an     dc 0 pulse(0 100u 100n 1n 1n 10n 1u)
 

@@ -23,8 +23,8 @@ xdiode    nbias  nbias  0  0  sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4
 +         ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * ------------------------------------------------------------------ amplifier
-xcore     vdd 0 bp bn aoutp aoutn nbias cmg           baures_core
-xcmfb     vdd 0 outp outn vcm nbias ben cen cmg      baures_cmfb
+xcore     vdd 0 bp bn aoutp aoutn nbias nbiaso cmg vcm          baures_core
+xcmfb     vdd 0 outp outn vcm nbias cen cmg nbiaso  baures_cmfb
 xclamp    outp outn clamp 0                           baures_clamp
 
 * Tian probes between the amplifier (aout) and all it drives (out)

@@ -23,8 +23,8 @@ cwnb      nbias  0      150f
 vinn      inn    vcm    0
 vin       inp    inn    dc 0 ac 1
 
-xcore     vdd 0 inp inn outp outn nbias cmg           baures_core
-xcmfb     vdd 0 outp outn vcm nbias ben cen cmg      baures_cmfb
+xcore     vdd 0 inp inn outp outn nbias nbiaso cmg vcm          baures_core
+xcmfb     vdd 0 outp outn vcm nbias cen cmg nbiaso  baures_cmfb
 xclamp    outp outn clamp 0                           baures_clamp
 
 xrlp      outp   vcm    0  sky130_fd_pr__res_high_po W=1 L=29.6

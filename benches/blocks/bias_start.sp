@@ -39,9 +39,12 @@ meas tran iref     find i(Vdiode)   at=2.95u
 meas tran idd      avg  i(Vdd)      from=2.8u to=2.95u
 meas tran nbias_pd max  v(nbias)    from=0    to=2u
 
-* last exit from a 1% band around each settled value
-let erra = abs(v(nbias)/nbias_a - 1)
-let errb = abs(v(nbias)/nbias_b - 1)
+* last exit from a 1% band around each settled tail current
+* The band is taken on the current because NBIAS enters its own 1% band
+* while the tail current is still about 10% away.
+meas tran itail_b  find i(Vtail)    at=3.95u
+let erra = abs(i(Vtail)/itail - 1)
+let errb = abs(i(Vtail)/itail_b - 1)
 meas tran ta when erra=0.01 cross=last from=2u   to=2.99u
 meas tran tb when errb=0.01 cross=last from=3.5u to=4u
 

@@ -1,0 +1,64 @@
+* ------------------------------------------------------------------------------
+* wakeup_body.sp   wake-up from power-down, then a 10 MHz tone
+* ------------------------------------------------------------------------------
+
+* The including deck sets the parameter code and includes the macro and
+* lib/macro_bench.sp. PD falls at 100 ns. A 10 MHz tone of 20 mV a side
+* starts at 700 ns, after READY, and the amplifier gain is taken over ten
+* cycles from 1.2 us.
+vdd       vdd    0      {vdd}
+vpd       pds    0      pwl(0 {vdd} 100n {vdd} 101n 0)
+vsp       sp     vref   sin(0  0.02 10e6 700n)
+vsn       sn     vref   sin(0 -0.02 10e6 700n)
+
+xdut      vdd 0 inp inn sump sumn outp outn code4 code3 code2 code1 code0
++         pd clk ready baures
+
+.save v(pd) v(ready) v(outp) v(outn) v(xdut.xana.bp) v(xdut.xana.bn)
+.save v(xdut.vboost) i(vdd) v(half) v(vref) v(xdut.bias_en)
+
+.options reltol=1e-4
+.control
+set num_threads=1
+tran 0.1n 2.2u
+
+* ready time and output common mode at ready
+meas tran t_pd when v(pd) = v(half) fall=1
+meas tran t_ready when v(ready) = v(half) rise=1
+let ready_ns = (t_ready - t_pd) * 1e9
+let common = (v(outp) + v(outn)) / 2
+meas tran cm_ready find common at=$&t_ready
+let cm_error_mv = abs(cm_ready - mean(v(vref))) * 1000
+echo "ready_ns = $&ready_ns"
+echo "cm_error_mv = $&cm_error_mv"
+
+* largest common-mode excursion from bias_en to ready
+meas tran t_bias when v(xdut.bias_en) = v(half) rise=1
+let excursion = abs(common - v(vref))
+meas tran cm_excursion_v max excursion from=$&t_bias to=$&t_ready
+let cm_excursion_mv = cm_excursion_v * 1000
+echo "cm_excursion_mv = $&cm_excursion_mv"
+
+* supply current and boost rail once running
+meas tran idd_a avg i(vdd) from=1.2u to=2.2u
+let idd_ma = -idd_a * 1000
+echo "idd_ma = $&idd_ma"
+meas tran vboost_min_v min v(xdut.vboost) from=$&t_ready to=2.2u
+
+* gain at 10 MHz, output over node B, by single-bin DFT
+let out = v(outp) - v(outn)
+let node_b = v(xdut.xana.bp) - v(xdut.xana.bn)
+linearize out node_b
+let window = (time ge 1.2u) * (time lt 2.2u)
+let phase = 2 * pi * 10e6 * time
+let out_sin = mean(out * sin(phase) * window)
+let out_cos = mean(out * cos(phase) * window)
+let b_sin = mean(node_b * sin(phase) * window)
+let b_cos = mean(node_b * cos(phase) * window)
+let gain_10m_db = 10 * log10((out_sin^2 + out_cos^2) / (b_sin^2 + b_cos^2))
+let out_mv = 2000 * sqrt(out_sin^2 + out_cos^2) / mean(window)
+echo "gain_10m_db = $&gain_10m_db"
+echo "out_amplitude_mv = $&out_mv"
+let b_uv = 2e6 * sqrt(b_sin^2 + b_cos^2) / mean(window)
+echo "b_amplitude_uv = $&b_uv"
+.endc

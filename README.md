@@ -27,7 +27,8 @@ The blocks are listed in the following table. Leaf cells are xschem schematics, 
 | `baures_bias` | `xschem/baures_bias.sch` | Constant-gm reference with start-up, and the 0.6 VDD common-mode divider |
 | `baures_clamp` | `xschem/baures_clamp.sch` | Thick-oxide switch across the outputs until release |
 | `baures_network` | `xschem/baures_network.sch` | R1, R2 (10 kOhm) and Rq (5.2 kOhm) of both halves, res_high_po |
-| `baures_bank` | `xschem/baures_bank.sch` | 2.48 pF fixed plus 31 units of 50.4 fF, thick-oxide switches and keepers |
+| `baures_bank` | `xschem/baures_bank.sch` | 2.48 pF fixed plus 31 units of 50.4 fF, thick-oxide switches, thin-oxide keepers |
+| `baures_keep` | `xschem/baures_keep.sch` | Gated 0.6 VDD divider (KVCM) that holds the off plates of the banks |
 | `baures_boost` | `xschem/baures_boost.sch` | Charge pump on the gated clock, about 2 VDD |
 | `baures_shift` | `xschem/baures_shift.sch` | Thick-oxide level shifter to the boost rail |
 | `baures_seq` | `rtl/baures_seq.sv` | Wake-up sequencer, synthesised to sky130_fd_sc_hd cells |
