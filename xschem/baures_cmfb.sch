@@ -13,11 +13,11 @@ T {100 kOhm a side: 2% of the differential load} -60 -480 0 0 0.25 0.25 {}
 T {50 fF across each resistor: keeps the sense node flat past the loop crossover} 380 -480 0 0 0.25 0.25 {}
 T {Error pair and replica sink} -60 -110 0 0 0.4 0.4 {}
 T {Error pair 16/1 in eight fingers: 1.2 mV sigma, the largest share of the common-mode spread; on with CMFB_EN} -60 -80 0 0 0.25 0.25 {}
-T {Replica sink 8/0.5: half a tail unit on NBIASO, so the preset follows the output tails as they ramp} 360 -50 0 0 0.25 0.25 {}
+T {Replica sink 43/0.5 on NBIASO: an eighth of the output tails, so the preset follows them as they ramp} 360 -50 0 0 0.25 0.25 {}
 T {Error tail: two copies of the 100 uA bias diode} -60 220 0 0 0.25 0.25 {}
 T {Load gates} 760 -340 0 0 0.4 0.4 {}
-T {Replica of the output loads. 4.6/0.5 diode at 55 uA against 128/0.5 at 1.27 mA a side (1/28 in width),
-trimmed for the lower drain voltage of the loads. Re-ratio this device alone when the loads change.} 760 -310 0 0 0.25 0.25 {}
+T {Replica of the output loads: 48/1 diode, an eighth of one 384/1 load, at an eighth of its current.
+Its low impedance lets CMG follow the output tails as NBIASO ramps.} 760 -310 0 0 0.25 0.25 {}
 T {Pull-up: holds the output loads off until CMFB_EN, while the output tails are off} 960 -140 0 0 0.25 0.25 {}
 T {32/1 mirror in four fingers: area for matching, 30.4/32 sets the preset share at CMG} 1360 -310 0 0 0.25 0.25 {}
 T {Loop compensation} 1360 -640 0 0 0.4 0.4 {}
@@ -26,8 +26,7 @@ The two cancel for the differential signal, which sees them as part of its outpu
 T {Tail enables} -60 300 0 0 0.4 0.4 {}
 T {Pass devices at NBIAS and pull-downs carry no current. The error-tail pass device is 0.42/8
 so the tail ramps in about 30 ns and the mirror can follow it; a fast step pulls CMG down and lifts the outputs.
-NBIASO feeds the tails of stage 4 and feed-forward 3. They wait for CMFB_EN, because the loads cannot follow
-a step of 2.5 mA, and its 0.42/2 pass device ramps them in step with the replica.} -60 330 0 0 0.25 0.25 {}
+The pull-down on NBIASO holds the output tails off until CMFB_EN.} -60 330 0 0 0.25 0.25 {}
 T {Enable inverter, minimum size} 960 240 0 0 0.25 0.25 {}
 
 C {devices/iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
@@ -127,8 +126,8 @@ C {devices/lab_pin.sym} 120 150 0 1 {name=l22 lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M5
 L=0.5
-W=8
-nf=2
+W=43
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -146,8 +145,8 @@ C {devices/lab_pin.sym} 620 0 0 1 {name=l30 lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M7
 L=1
-W=8
-nf=1
+W=52
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -160,7 +159,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l36 lab=CMG}
-C {devices/lab_pin.sym} 820 -170 0 0 {name=l37 lab=CMG}
+C {devices/lab_pin.sym} 820 -170 0 0 {name=l37 lab=REPLICA}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l38 lab=VDD}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M8
@@ -219,25 +218,6 @@ C {devices/lab_pin.sym} 220 370 0 0 {name=l47 lab=GATE_A}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l48 lab=CMFB_EN_B}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l50 lab=VSS}
-
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M11
-L=1
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 370 0 0 {name=l51 lab=NBIAS}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l52 lab=CMFB_EN}
-C {devices/lab_pin.sym} 420 430 0 0 {name=l53 lab=NBIASO}
-C {devices/lab_pin.sym} 420 400 0 1 {name=l54 lab=VSS}
 
 
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M13
@@ -343,3 +323,94 @@ C {devices/lab_pin.sym} 1400 -470 0 0 {name=l92 lab=OUTP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -500 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -530 0 0 {name=l93 lab=CMG}
 C {devices/lab_pin.sym} 1600 -470 0 0 {name=l94 lab=OUTN}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M21
+L=0.5
+W=3.2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 270 0 0 {name=l200 lab=RAMP}
+C {devices/lab_pin.sym} 1380 300 0 0 {name=l201 lab=NBIAS}
+C {devices/lab_pin.sym} 1420 330 0 0 {name=l202 lab=VSS}
+C {devices/lab_pin.sym} 1420 300 0 1 {name=l203 lab=VSS}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=M22
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 230 0 0 {name=l204 lab=RAMP}
+C {devices/lab_pin.sym} 1580 200 0 0 {name=l205 lab=RAMP}
+C {devices/lab_pin.sym} 1620 170 0 0 {name=l206 lab=VDD}
+C {devices/lab_pin.sym} 1620 200 0 1 {name=l207 lab=VDD}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=M23
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 230 0 0 {name=l208 lab=NBIASO}
+C {devices/lab_pin.sym} 1780 200 0 0 {name=l209 lab=RAMP}
+C {devices/lab_pin.sym} 1820 170 0 0 {name=l210 lab=VDD}
+C {devices/lab_pin.sym} 1820 200 0 1 {name=l211 lab=VDD}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M24
+L=0.5
+W=3.2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 370 0 0 {name=l212 lab=NBIASO}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=l213 lab=NBIASO}
+C {devices/lab_pin.sym} 1820 430 0 0 {name=l214 lab=VSS}
+C {devices/lab_pin.sym} 1820 400 0 1 {name=l215 lab=VSS}
+T {Output tail bias} 1360 120 0 0 0.4 0.4 {}
+T {NBIASO feeds the tails of stage 4 and feed-forward 3, held low until CMFB_EN. Then 20 uA from a
+4/1 mirror charges their 3.5 pF of gates into a 3.2/0.5 diode at the bias diode's current density,
+so the output current ramps over about 100 ns and the replica follows it.} 1360 150 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/res_high_po.sym} 900 -100 0 0 {name=R3
+W=1
+L=6.7
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 900 -130 0 0 {name=l220 lab=REPLICA}
+C {devices/lab_pin.sym} 900 -70 0 0 {name=l221 lab=CMG}
+C {devices/lab_pin.sym} 880 -100 0 0 {name=l222 lab=VSS}
+T {2.7 kOhm: drops the replica's drain to about VCM, so it sees the loads' drain-source voltage} 940 -100 0 0 0.25 0.25 {}
