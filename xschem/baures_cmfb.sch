@@ -17,8 +17,8 @@ T {Replica sink 43/0.5 on NBIASO: an eighth of the output tails, so the preset f
 T {Error tail: two copies of the 100 uA bias diode} -60 220 0 0 0.25 0.25 {}
 T {Load gates} 760 -340 0 0 0.4 0.4 {}
 T {Replica of the output loads: 48/1 diode, an eighth of one 384/1 load, at an eighth of its current.
-Its low impedance lets CMG follow the output tails as NBIASO ramps.} 760 -310 0 0 0.25 0.25 {}
-T {Pull-up: holds the output loads off until CMFB_EN, while the output tails are off} 960 -140 0 0 0.25 0.25 {}
+Its low impedance lets CMG follow the output tails as NBIASO ramps. With no current it holds CMG one
+threshold below VDD, which keeps the loads off until CMFB_EN with no dead band to cross when the tails start.} 760 -310 0 0 0.25 0.25 {}
 T {32/1 mirror in four fingers: area for matching, 30.4/32 sets the preset share at CMG} 1360 -310 0 0 0.25 0.25 {}
 T {Loop compensation} 1360 -640 0 0 0.4 0.4 {}
 T {0.2 pF from CMG to each output: Miller on the load gates, over 80 degrees of margin at every corner.
@@ -161,25 +161,6 @@ C {devices/lab_pin.sym} 820 -230 0 0 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l36 lab=CMG}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l37 lab=REPLICA}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l38 lab=VDD}
-
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M8
-L=0.25
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1020 -230 0 0 {name=l39 lab=VDD}
-C {devices/lab_pin.sym} 980 -200 0 0 {name=l40 lab=CMFB_EN}
-C {devices/lab_pin.sym} 1020 -170 0 0 {name=l41 lab=CMG}
-C {devices/lab_pin.sym} 1020 -200 0 1 {name=l42 lab=VDD}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M9
 L=8
@@ -326,7 +307,7 @@ C {devices/lab_pin.sym} 1600 -470 0 0 {name=l94 lab=OUTN}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M21
 L=0.5
-W=3.2
+W=1.28
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -383,7 +364,7 @@ C {devices/lab_pin.sym} 1820 200 0 1 {name=l211 lab=VDD}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M24
 L=0.5
-W=3.2
+W=1.28
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -400,9 +381,10 @@ C {devices/lab_pin.sym} 1780 400 0 0 {name=l213 lab=NBIASO}
 C {devices/lab_pin.sym} 1820 430 0 0 {name=l214 lab=VSS}
 C {devices/lab_pin.sym} 1820 400 0 1 {name=l215 lab=VSS}
 T {Output tail bias} 1360 120 0 0 0.4 0.4 {}
-T {NBIASO feeds the tails of stage 4 and feed-forward 3, held low until CMFB_EN. Then 20 uA from a
-4/1 mirror charges their 3.5 pF of gates into a 3.2/0.5 diode at the bias diode's current density,
-so the output current ramps over about 100 ns and the replica follows it.} 1360 150 0 0 0.25 0.25 {}
+T {NBIASO feeds the tails of stage 4 and feed-forward 3, held low until CMFB_EN. Then 8 uA from a
+4/1 mirror charges their 3.5 pF of gates into a 1.28/0.5 diode at the bias diode's current density.
+The output current ramps over about 200 ns, slowly enough for the replica and the loop to follow it,
+because a 10% mismatch of 2 mA moves the outputs by 30 mV/ns. NBIASO settles within 100 ns of READY.} 1360 150 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/res_high_po.sym} 900 -100 0 0 {name=R3
 W=1
