@@ -156,3 +156,102 @@ schematic at tt before it was entered here.
        circuit after READY.
      - ``loaded_ac``, ``loop``, ``cmfb_loop``, ``tune``, ``f0_spread`` (figure
        ``vboost_v``) and ``wakeup`` (figure ``vboost_min_v``).
+
+3. Third review: the first circuit and the amplifier revision
+=============================================================
+
+The first circuit was read again as a design review, netlists and waveforms, with
+short runs of single benches, and the revision of the amplifier was reviewed by a
+reader who had only the specification and the plan. Findings 17 to 26 below are that
+review's, with the fix taken into the second circuit and the run that covers each.
+Findings 8 and 14 above are replaced by finding 17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - 17
+     - With p1 to p3 at 200 MHz or more no zero lies near the output pole. The first
+       circuit has zeros at 0.68, 1.57 and 4.57 GHz against poles of 24 MHz.
+     - high
+     - Node 1 is the slow node (3.6 MHz at tt) and every inner node is a res_high_po
+       load and a MIM capacitor, with every gain a unit gm tied to 1/R by the
+       constant-gm bias. Each zero is solved onto the pole of the node that its path
+       drives.
+     - ``stages`` (row ``zero_error``) at codes 0, 16 and 31, every corner.
+   * - 18
+     - At each corner's best code the bank holds R C1, so the output pole stops
+       following 1/RC while its zero does.
+     - high
+     - Measured first: the network's admittance at 10 MHz has a conductance to
+       capacitance ratio that holds within 1.6% over codes 0 to 31, so the output pole
+       does not move with the code. A complementary bank on the inverted code would
+       hold the capacitance but not the conductance, and spread the output pole by 17%
+       over the codes at tt. It was therefore not built. The output devices are
+       cascoded so that the network sets the output's conductance, and the zeros are
+       centred between the corners.
+     - ``stages``, and the run with the complementary capacitance recorded in the note
+       on feed-forward zero cancellation.
+   * - 19
+     - The output devices set the output pole, and their conductance moves 2.4 to 1
+       with the unit current over the corners.
+     - medium
+     - Feed-forward 3 drives the output through nfet cascodes whose sources sit at a
+       replica of the units' headroom. The 384/1 pfet loads add 11% (ss_cold) to 31%
+       (ff_hot) to the network's conductance, which moves the output pole with the
+       corner the same way as its zero.
+     - ``stages`` at every corner, ``make crossings``.
+   * - 20
+     - Sized at tt, 17 mS of gm in feed-forward 3 gives 32 dB at ss_cold.
+     - medium
+     - Feed-forward 3 has 40 units, sized at ss_cold. The target is 33 dB at every
+       corner.
+     - ``loaded_ac`` at every corner.
+   * - 21
+     - Re-centring the bank cannot keep a full step at both ends.
+     - medium
+     - The bank is 1.7% below the plan's capacitance, for the amplifier's phase of
+       about -72 degrees at 10 MHz, so that 10 MHz lies inside its span with at least
+       0.5% to spare at ss_cold (code 0) and ff_hot (code 31).
+     - ``tune`` at every corner, ``make tune_parasitic``.
+   * - 22
+     - With PD high the keepers pull every off plate to 0 V, and the recharge from the
+       CMFB's VCM makes VCM sag. The thick-oxide keepers also stall near VDD less a
+       threshold. At code 0 the common-mode error at READY is 13.5 mV.
+     - high
+     - The keepers are thin-oxide 0.42/10 devices, gates at VDD, in weak inversion at
+       KVCM, a divider of their own that PD alone switches.
+     - ``wakeup``, ``wakeup_c0`` and ``wakeup_c31`` at every corner.
+   * - 23
+     - Between bias_en and cmfb_en both outputs fall to 0.11 V, because the output
+       tails turn on in a few ns while the load gates slew from VDD.
+     - medium
+     - Stage 4 and feed-forward 3 take their tail bias from NBIASO, which the CMFB holds
+       low until CMFB_EN and then charges from 8 uA, so the output current ramps over
+       about 200 ns. A replica of an eighth of the output stage on NBIASO moves the load
+       gates with the tails.
+     - ``wakeup``, ``wakeup_c0`` and ``wakeup_c31`` (rows ``wake_excursion``).
+   * - 24
+     - The output common-mode error under mismatch has a sigma of 5.5 mV at tt, and 3
+       of 30 samples exceed 10 mV.
+     - medium
+     - The CMFB's error pair (16/1), mirror (32/1) and replica were sized after a
+       contribution sweep.
+     - ``cm_spread``, 30 samples at tt (row ``cm_spread``).
+   * - 25
+     - The tails of stages 1, 2 and 4 are in triode at ff, 85 C, 1.71 V.
+     - low
+     - The unit pair is 8/0.5 at the bias diode's current density, which needs 0.1 V
+       less gate drive, and each inner node drops about 0.5 V at tt.
+     - ``make crossings``, which prints each stage's tail headroom.
+   * - 26
+     - Bias settling is judged on NBIAS, which settles while the tail current is still
+       11.7% off at ss_cold.
+     - low
+     - ``bias_start`` judges a bench copy of a unit tail on NBIAS.
+     - ``bias_start``.

@@ -20,6 +20,6 @@ The table gives one input device at its corner's own current from the constant-g
 | R1 (kOhm) | 1.98 | 2.17 | 1.76 |
 | gm R1 | 1.08 | 1.04 | 1.10 |
 
-The product gm R varies by 6% over the three corners while the current varies by a factor of 2.2. The stage gains of the amplifier (a1 = 6.0, a2 = 4.4, a3 = 1.46 at tt) move by under 3% over the corners in the stage fit, and the drains on each inner node add about 6% to the conductance of its resistor.
+The product gm R varies by 6% over the three corners while the current varies by a factor of 2.2. The stage gains of the amplifier (a1 = 6.0, a2 = 4.4, a3 = 1.46 at tt) move by about 3% over the corners in the stage fit, and the drains on each inner node add about 6% to the conductance of its resistor.
 
 The counts were then solved from the cancellation conditions of the four-stage transfer function (Design of a 4th-Order Feed-Forward-Compensated Operational Amplifier for Multi-GHz Sampling Frequency Continuous-Time Bandpass Sigma-Delta Modulators, Section II), as the note on feed-forward zero cancellation records.

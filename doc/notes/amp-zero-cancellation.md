@@ -1,9 +1,34 @@
 # Feed-forward zero cancellation
 
-## Seen
+## Second amplifier
+Node 1 is the slow node and every node is ratio-defined, so each zero follows the pole that it cancels. The unit pair was chosen first (note on the unit pair), and the counts were then set for gain ratios that keep the three zeros well apart: 6 units in stage 1, 3 + 1 on node 2, 1 + 3 on node 3, and 3 + 40 on the output. The node capacitors were solved from the cancellation conditions with the stage fit's gains at tt, code 16, where the output pole comes from the resonator at the code.
+
+The bench `stages` runs the amplifier open loop on the real network and banks at codes 0, 16 and 31, with node B held at the reference, and fits the output's load at its admittance from 7 to 14 MHz. The table gives code 16 and the worst zero error of the three codes (schematic, this revision).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| a1, a2, a3 | 6.03, 4.38, 1.46 | 5.86, 4.36, 1.45 | 6.04, 4.34, 1.44 |
+| p1 (MHz) | 3.99 | 3.22 | 5.13 |
+| p2, its zero (MHz) | 78.9, 78.9 | 63.4, 63.4 | 101.3, 100.9 |
+| p3, its zero (MHz) | 43.3, 43.4 | 35.0, 35.3 | 55.5, 56.4 |
+| p4, its zero (MHz) | 18.9, 18.9 | 17.6, 15.1 | 21.5, 23.5 |
+| Worst zero error, codes 0, 16, 31 (%) | 2.9 | 15.2 | 12.8 |
+
+The inner zeros hold within 2% at every corner. The output pole does not follow 1/RC, because the network's admittance at 10 MHz is set by the resonator, which the bank tunes, while the zero follows node 1. The zero was therefore centred between ss_cold and ff_hot. The pfet loads' conductance grows with the unit current from ss_cold to ff_hot and moves the output pole the same way as the zero, which helps.
+
+## Complementary bank, not adopted
+A complementary MIM bank on the inverted code would hold the output's capacitance against the code. The network's admittance at 10 MHz was measured first (network and banks alone, node B at the reference, tt). From code 0 to 31 its conductance rises from 0.448 to 0.539 mS and its capacitance from 4.24 to 5.19 pF, so their ratio, which sets the output pole, holds within 1.6%. A complementary capacitance of 30.6 fF a code step, which holds the capacitance, was added to the outputs of `stages` at tt. That run used the 768/2 output loads of the time. The output pole then spread from 14.5 MHz (code 0) to 17.0 MHz (code 31), against 17.0 to 17.4 MHz without it, and the zero error at code 0 rose from under 2% to 17.4%. The bank was not built.
+
+## Failures on the way
+Two zeros close together move far for a small error in either. With p2 placed at 21.5 MHz next to an output pole of 17.6 MHz, a 2% error in p1 put the two zeros at 15.8 and 22.9 MHz (10% error) at tt. The counts were changed so that p2 lies four times above the output pole.
+
+## First amplifier
+The sections below record the first amplifier, whose slow node was node 2, and the attempts made on it.
+
+### Seen
 The core described in the compensation note (16, 5, 6 and 8 units in the main stages, 2, 2 and 22 in the feed-forward paths) puts its zeros at 676, 1572 and 4565 MHz. The poles of node 2, node 3 and the output are at 23.9, 1904 and 24.2 MHz (stage fit of the bench `noise`, tt, with the resonator's 10 MHz admittance on the output). No choice of counts moves a zero onto an output pole near 24 MHz, because node 1 sits at 4 GHz and every term of the numerator of equation 3 is then positive for real s between 0 and -200 MHz (Design of a 4th-Order Feed-Forward-Compensated Operational Amplifier for Multi-GHz Sampling Frequency Continuous-Time Bandpass Sigma-Delta Modulators, Section II).
 
-## Cause
+### Cause
 The numerator can vanish at the pole of node k only if a node ahead of it is slower. Node 2 therefore needs node 1 below it, node 3 needs node 1 or node 2 below it, and the output needs one of the three below it. All three zeros on their poles force node 1 to be the slowest node, and the amplifier then has the single pole of node 1. Node k follows that pole when
 
     p_k / p_1 = 1 + n_k G_(k-1) / m_(k-1),   G_k = a_k G_(k-1) + f_(k-1),   G_1 = a_1
@@ -12,7 +37,7 @@ where n_k is the main count into node k, m_(k-1) the count of the feed-forward p
 
 The gain-bandwidth of such an amplifier is the transconductance of feed-forward 3 over the output capacitance (5.5 pF a side with the resonator's load). It does not depend on the main path. With 22 units it allows 26 dB at 10 MHz. The 30 dB row needs at least 36 units, and the 40 dB target about 110 units, which is 9 mA in that path alone.
 
-## Fix
+### Attempts
 Three designs were simulated on copies of the core. Their counts are given as stage 1, stage 2 + feed-forward 1, stage 3 + feed-forward 2 and stage 4 + feed-forward 3. The loaded gain is `loaded_ac.gain_10m_db`, the margin is the worst `loop.pm_deg` over codes 0, 16 and 31, and the current is that of the core with its bias and CMFB. The present core was measured at tt only.
 
 | Design | Counts             | Zero errors p2, p3, p4 at tt (%) | Gain tt / ss_cold / ff_hot (dB) | Worst margin (deg) | Current at tt (mA) |
@@ -28,7 +53,7 @@ Design 2 added output units and placed the output zero 9% above its pole at tt, 
 
 Design 3 lowers the loads of nodes 1 and 3 by 6%, so those nodes sit 25 to 50 mV above VCM at tt. At ff_hot they fall less, the output zero holds near 30 MHz, and the gain rises by 1 dB. The zeros were then placed on the tt poles again.
 
-## Design 3 at the corners
+### Design 3 at the corners
 The next table gives design 3 at the three corners. Poles and zeros come from the stage fit of `noise`, and the margins from `loop` and `cmfb_loop`.
 
 | Figure                            | tt                 | ss_cold            | ff_hot             |
@@ -48,8 +73,8 @@ The output zero cannot follow its pole over the corners. The pole spreads from 2
 
 At every corner and code but code 16 at ss_cold, the loop now crosses unity three times. Two crossings lie in the notch of the network (15 to 18 MHz at code 0), where the loop gain dips below one. The third lies at 1.4 to 1.9 GHz. At ff_hot and code 0 the worst margin, 63.7 degrees, is that of the first notch crossing.
 
-## Costs
+### Costs
 A single pole at node 1 costs phase and noise at 10 MHz. The amplifier has -69 degrees there at tt, against -46 degrees before, which lowers the centre frequency by 2.9% at code 16 (9.22 against 9.50 MHz) and its Q from 13.7 to 11.1. The bank still spans 7.54 to 12.10 MHz at tt. The input-referred noise at 10 MHz rises from 8.5 to 12.9 nV/rtHz. The stage 1 and stage 2 pairs make 88% of the noise power, most of it flicker noise, and node 1 passes only about 2 of its DC gain of 5 at 10 MHz, so stage 2 counts more than before. Node 1 carries a 9.9 pF capacitor (70 um square), and the current rises by 0.96 mA. Halving stage 1 should raise the input offset by up to 40%, which was not simulated.
 
-## Decision
+### Decision
 Design 3 is not taken into the product, and the present core stays. The output zero cannot follow the output pole over the corners, so design 3 still misses 20% by 40% at ss_cold and 30% at ff_hot. It leaves 1.8 dB over the 30 dB gain row at ff_hot before any extraction, gives up the 40 dB target that keeps the amplifier's share of the centre-frequency error under 1%, and raises the noise by half. The zero error stays open with these three attempts and their best figure, 40% at ss_cold.
