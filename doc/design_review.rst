@@ -240,8 +240,8 @@ Findings 8 and 14 above are replaced by finding 17.
      - The output common-mode error under mismatch has a sigma of 5.5 mV at tt, and 3
        of 30 samples exceed 10 mV.
      - medium
-     - The CMFB's error pair (16/1), mirror (32/1) and replica were sized after a
-       contribution sweep.
+     - After a contribution sweep the CMFB's error pair is 32/1 on a 200 uA tail, its
+       mirror 64/1, and the VCM divider's units 2/42.
      - ``cm_spread``, 30 samples at tt (row ``cm_spread``).
    * - 25
      - The tails of stages 1, 2 and 4 are in triode at ff, 85 C, 1.71 V.

@@ -35,6 +35,7 @@ namespace eval crossings {
         loaded_ac             "Loaded resonator, amplifier gain"
         loop                  "Loaded resonator, loop gain"
         cmfb_loop             "Loaded resonator, common-mode loop gain"
+        stages                "Amplifier stage poles and zeros in place"
     }
 
     # bench                   source deck                   amplifier instance

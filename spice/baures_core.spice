@@ -122,7 +122,9 @@ xcasn     OUTN VCAS XN VSS sky130_fd_pr__nfet_01v8 L=0.3 W=160 nf=40
 * feed-forward 3 sit. Half a unit current through RS lifts VY by about 0.25 V,
 * and XB4, one cascode finger at the same current density, puts the cascode
 * sources (XP, XN) at VY. That is the units' drain-source headroom at every
-* corner, and it scales with their saturation voltage.
+* corner, and it scales with their saturation voltage. VCAS rises over about
+* 100 ns on its 3 pF after bias_en, so the cascodes charge the units' drains
+* without pulling the outputs down.
 xb1       PB NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2
 +         ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
 +         pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
@@ -142,7 +144,7 @@ xb5       VDD VCM VS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4
 xb6       VS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4
 +         ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
 +         pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
-xcv       VCAS VSS  sky130_fd_pr__cap_mim_m3_1 W=15.81 L=15.81 MF=1  $ 0.5 pF
+xcv       VCAS VSS  sky130_fd_pr__cap_mim_m3_1 W=38.73 L=38.73 MF=1  $ 3 pF
 
 * ------------------------------------------------------------------ output loads
 * 1.9 mA a side at tt. L = 2 keeps their conductance under a seventh of the

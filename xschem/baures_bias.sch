@@ -12,6 +12,7 @@ T {Enable logic} -340 -480 0 0 0.4 0.4 {}
 T {Constant-gm core} 160 -480 0 0 0.4 0.4 {}
 T {Start-up} 760 -480 0 0 0.4 0.4 {}
 T {VCM divider} 1260 -480 0 0 0.4 0.4 {}
+T {Units 2 um wide: the divider sets the output common mode, and 2/42 halves its mismatch against 1/21} 1260 -420 0 0 0.2 0.2 {}
 
 C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -600 -370 0 0 {name=p2 lab=VSS}
@@ -217,23 +218,23 @@ C {devices/lab_pin.sym} 1320 -370 0 1 {name=l78 lab=VT}
 C {devices/lab_pin.sym} 1320 -400 0 1 {name=l79 lab=VDD}
 
 T {1/21.25: five 7.2 k units, two over three, the top two 0.3 um short for MPD} 1340 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 -250 0 0 {name=RT1 W=1 L=20.95 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -250 0 0 {name=RT1 W=2 L=41.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -280 0 1 {name=l80 lab=VT}
 C {devices/lab_pin.sym} 1300 -220 0 1 {name=l81 lab=VD1}
 C {devices/lab_pin.sym} 1280 -250 0 0 {name=l82 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1300 -150 0 0 {name=RT2 W=1 L=20.95 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -150 0 0 {name=RT2 W=2 L=41.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -180 0 1 {name=l83 lab=VD1}
 C {devices/lab_pin.sym} 1300 -120 0 1 {name=l84 lab=VCM}
 C {devices/lab_pin.sym} 1280 -150 0 0 {name=l85 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1300 -50 0 0 {name=RB1 W=1 L=21.25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -50 0 0 {name=RB1 W=2 L=42.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -80 0 1 {name=l86 lab=VCM}
 C {devices/lab_pin.sym} 1300 -20 0 1 {name=l87 lab=VD2}
 C {devices/lab_pin.sym} 1280 -50 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1300 50 0 0 {name=RB2 W=1 L=21.25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 50 0 0 {name=RB2 W=2 L=42.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 20 0 1 {name=l89 lab=VD2}
 C {devices/lab_pin.sym} 1300 80 0 1 {name=l90 lab=VD3}
 C {devices/lab_pin.sym} 1280 50 0 0 {name=l91 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1300 150 0 0 {name=RB3 W=1 L=21.25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 150 0 0 {name=RB3 W=2 L=42.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 120 0 1 {name=l92 lab=VD3}
 C {devices/lab_pin.sym} 1300 180 0 1 {name=l93 lab=VSS}
 C {devices/lab_pin.sym} 1280 150 0 0 {name=l94 lab=VSS}

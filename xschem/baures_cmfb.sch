@@ -12,14 +12,14 @@ T {Common-mode sense} -60 -520 0 0 0.4 0.4 {}
 T {100 kOhm a side: 2% of the differential load} -60 -480 0 0 0.25 0.25 {}
 T {50 fF across each resistor: keeps the sense node flat past the loop crossover} 380 -480 0 0 0.25 0.25 {}
 T {Error pair and replica sink} -60 -110 0 0 0.4 0.4 {}
-T {Error pair 16/1 in eight fingers: 1.2 mV sigma, the largest share of the common-mode spread; on with CMFB_EN} -60 -80 0 0 0.25 0.25 {}
+T {Error pair 32/1 in sixteen fingers on a 200 uA tail: area for its offset, and gm for the loop gain, which the replica diode on CMG holds low; on with CMFB_EN} -60 -80 0 0 0.25 0.25 {}
 T {Replica sink 43/0.5 on NBIASO: an eighth of the output tails, so the preset follows them as they ramp} 360 -50 0 0 0.25 0.25 {}
-T {Error tail: two copies of the 100 uA bias diode} -60 220 0 0 0.25 0.25 {}
+T {Error tail: four copies of the 100 uA bias diode} -60 220 0 0 0.25 0.25 {}
 T {Load gates} 760 -340 0 0 0.4 0.4 {}
-T {Replica of the output loads: 48/1 diode, an eighth of one 384/1 load, at an eighth of its current.
+T {Replica of the output loads: 51.5/1, an eighth of one 384/1 load at an eighth of its current, trimmed for the error pair.
 Its low impedance lets CMG follow the output tails as NBIASO ramps. With no current it holds CMG one
 threshold below VDD, which keeps the loads off until CMFB_EN with no dead band to cross when the tails start.} 760 -310 0 0 0.25 0.25 {}
-T {32/1 mirror in four fingers: area for matching, 30.4/32 sets the preset share at CMG} 1360 -310 0 0 0.25 0.25 {}
+T {64/1 mirror in eight fingers: area for matching, 60.8/64 sets the preset share at CMG} 1360 -310 0 0 0.25 0.25 {}
 T {Loop compensation} 1360 -640 0 0 0.4 0.4 {}
 T {0.2 pF from CMG to each output: Miller on the load gates, over 80 degrees of margin at every corner.
 The two cancel for the differential signal, which sees them as part of its output capacitance.} 1360 -610 0 0 0.25 0.25 {}
@@ -69,8 +69,8 @@ C {devices/lab_pin.sym} 600 -370 0 0 {name=l10 lab=SENSE}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 L=1
-W=16
-nf=8
+W=32
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -88,8 +88,8 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l14 lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2
 L=1
-W=16
-nf=8
+W=32
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -107,8 +107,8 @@ C {devices/lab_pin.sym} 220 0 0 1 {name=l18 lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8.sym} 100 150 0 0 {name=M3
 L=0.5
-W=32
-nf=8
+W=64
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 620 0 0 1 {name=l30 lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M7
 L=1
-W=52
+W=51.5
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -261,8 +261,8 @@ C {devices/lab_pin.sym} 1220 450 0 1 {name=l82 lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M19
 L=1
-W=32
-nf=4
+W=64
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -280,8 +280,8 @@ C {devices/lab_pin.sym} 1420 -200 0 1 {name=l86 lab=VDD}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M20
 L=1
-W=30.4
-nf=4
+W=60.8
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -307,7 +307,7 @@ C {devices/lab_pin.sym} 1600 -470 0 0 {name=l94 lab=OUTN}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M21
 L=0.5
-W=1.28
+W=0.96
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -364,7 +364,7 @@ C {devices/lab_pin.sym} 1820 200 0 1 {name=l211 lab=VDD}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M24
 L=0.5
-W=1.28
+W=0.96
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -381,10 +381,10 @@ C {devices/lab_pin.sym} 1780 400 0 0 {name=l213 lab=NBIASO}
 C {devices/lab_pin.sym} 1820 430 0 0 {name=l214 lab=VSS}
 C {devices/lab_pin.sym} 1820 400 0 1 {name=l215 lab=VSS}
 T {Output tail bias} 1360 120 0 0 0.4 0.4 {}
-T {NBIASO feeds the tails of stage 4 and feed-forward 3, held low until CMFB_EN. Then 8 uA from a
-4/1 mirror charges their 3.5 pF of gates into a 1.28/0.5 diode at the bias diode's current density.
+T {NBIASO feeds the tails of stage 4 and feed-forward 3, held low until CMFB_EN. Then 6 uA from a
+4/1 mirror charges their 3.5 pF of gates into a 0.96/0.5 diode at the bias diode's current density.
 The output current ramps over about 200 ns, slowly enough for the replica and the loop to follow it,
-because a 10% mismatch of 2 mA moves the outputs by 30 mV/ns. NBIASO settles within 100 ns of READY.} 1360 150 0 0 0.25 0.25 {}
+because a 10% mismatch of 2 mA moves the outputs by 30 mV/ns. NBIASO settles before READY.} 1360 150 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/res_high_po.sym} 900 -100 0 0 {name=R3
 W=1
@@ -396,3 +396,23 @@ C {devices/lab_pin.sym} 900 -130 0 0 {name=l220 lab=REPLICA}
 C {devices/lab_pin.sym} 900 -70 0 0 {name=l221 lab=CMG}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l222 lab=VSS}
 T {2.7 kOhm: drops the replica's drain to about VCM, so it sees the loads' drain-source voltage} 940 -100 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -60 0 0 {name=M25
+L=2
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -90 0 0 {name=l230 lab=CMG}
+C {devices/lab_pin.sym} 980 -60 0 0 {name=l231 lab=NBIAS}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l232 lab=VSS}
+C {devices/lab_pin.sym} 1020 -60 0 1 {name=l233 lab=VSS}
+T {Trickle sink 0.5/2, about 1 uA from bias_en: holds CMG one threshold below VDD until CMFB_EN, so that the loads start with the tails} 1060 -40 0 0 0.2 0.2 {}

@@ -21,21 +21,24 @@ The blocks are listed in the following table. Leaf cells are xschem schematics, 
 
 | Block | Source | Function |
 |---|---|---|
-| `baures_pair` | `xschem/baures_pair.sch` | Unit nfet_01v8 pair (W = 2 um, L = 0.3 um) with its own 100 uA tail |
-| `baures_core` | `spice/baures_core.spice` | Four-stage feed-forward amplifier, 61 unit pairs |
-| `baures_cmfb` | `xschem/baures_cmfb.sch` | Output common-mode loop, load gates at VDD in power-down, replica preset until cmfb_en |
+| `baures_pair` | `xschem/baures_pair.sch` | Unit nfet_01v8 pair (W = 8 um, L = 0.5 um a side) with its own 100 uA tail |
+| `baures_core` | `spice/baures_core.spice` | Four-stage feed-forward amplifier, 57 unit pairs, output cascodes and loads |
+| `baures_cmfb` | `xschem/baures_cmfb.sch` | Output common-mode loop, and the output tails' bias (NBIASO), released at cmfb_en with a replica of the output stage |
 | `baures_bias` | `xschem/baures_bias.sch` | Constant-gm reference with start-up, and the 0.6 VDD common-mode divider |
 | `baures_clamp` | `xschem/baures_clamp.sch` | Thick-oxide switch across the outputs until release |
 | `baures_network` | `xschem/baures_network.sch` | R1, R2 (10 kOhm) and Rq (5.2 kOhm) of both halves, res_high_po |
-| `baures_bank` | `xschem/baures_bank.sch` | 2.48 pF fixed plus 31 units of 50.4 fF, thick-oxide switches, thin-oxide keepers |
+| `baures_bank` | `xschem/baures_bank.sch` | 2.44 pF fixed plus 31 units of 49.6 fF, thick-oxide switches, thin-oxide keepers |
 | `baures_keep` | `xschem/baures_keep.sch` | Gated 0.6 VDD divider (KVCM) that holds the off plates of the banks |
 | `baures_boost` | `xschem/baures_boost.sch` | Charge pump on the gated clock, about 2 VDD |
 | `baures_shift` | `xschem/baures_shift.sch` | Thick-oxide level shifter to the boost rail |
 | `baures_seq` | `rtl/baures_seq.sv` | Wake-up sequencer, synthesised to sky130_fd_sc_hd cells |
-| `baures_analog` | `spice/baures_analog.spice` | Resonator with amplifier, bank, bias, clamp and shifters |
+| `baures_resonator` | `spice/baures_resonator.spice` | Network, the four banks, their level shifters and keepers |
+| `baures_analog` | `spice/baures_analog.spice` | Resonator with amplifier, bias, clamp and the keepers' reference |
 | `baures` | `spice/baures.spice` | Top level |
 
-The amplifier's main path has 16, 5, 6 and 8 units in its four stages, and its feed-forward paths have 2, 2 and 22 units. Node 2 carries a 1.5 pF capacitor that makes it the slow node (about 24 MHz), so that above it the feed-forward paths carry the loop, which crosses unity near 1 GHz. Every node of the network sits at 0.6 VDD, where no thin-oxide switch turns on, so the bank switches and the clamp are nfet_g5v0d10v5 devices on the boost rail. The bank keepers are driven at VDD and sit in weak inversion, which holds an off bit at the common mode at DC and lets it float at 10 MHz.
+The amplifier's main path has 6, 3, 1 and 3 units in its four stages, and its feed-forward paths have 1, 3 and 40 units. Node 1 is the slow node (4.0 MHz at tt), and each feed-forward zero sits on the pole of the node that its path drives: every inner node is a res_high_po load and a MIM capacitor, and every gain is a unit gm, tied to 1/R by the constant-gm bias, times a load. Feed-forward 3 drives the outputs through nfet cascodes, so the network sets the output's conductance, and the loop crosses unity near 1 GHz. Stage 4 and feed-forward 3 take their tail bias from NBIASO, which the CMFB releases at cmfb_en and ramps over about 200 ns, so the output common mode holds through the wake-up.
+
+Every node of the network sits at 0.6 VDD, where no thin-oxide switch turns on, so the bank switches and the clamp are nfet_g5v0d10v5 devices on the boost rail. The bank keepers are thin-oxide devices with their gates at VDD. They sit in weak inversion at KVCM, a divider of their own, which holds an off bit at the common mode at DC and lets it float at 10 MHz.
 
 ## 2. Ports
 
@@ -54,7 +57,7 @@ The macro's ports are listed below.
 
 ## 3. Operation
 
-While PD is high the sequencer is held in reset, the clock gate is closed, the bias is off, the output-load gates are at VDD and the clamp gate is low. After PD falls the sequencer counts edges of CLK, including its two-stage synchroniser, as given below.
+While PD is high the sequencer is held in reset, the clock gate is closed, the bias is off, the output-load gates sit one threshold below VDD on a replica that carries no current, and the clamp gate is low. After PD falls the sequencer counts edges of CLK, including its two-stage synchroniser, as given below.
 
 | Event | Clock edge after PD falls | Time |
 |---|---|---|
@@ -63,7 +66,7 @@ While PD is high the sequencer is held in reset, the clock gate is closed, the b
 | release | 12 | 300 ns |
 | READY | 18 | 450 ns |
 
-PD returns every output to zero at once from any state. The code pins are static and select the bank through the level shifters, so a new code is taken at once. The best code for 10 MHz differs by corner (code 13 at tt, 1 at ss_cold and 30 at ff_hot in the trim search below).
+At cmfb_en the output tails ramp up over about 200 ns while the CMFB moves the load gates with them, so the output common mode stays within 100 mV of VCM from bias_en to READY. PD returns every output to zero at once from any state. The code pins are static and select the bank through the level shifters, so a new code is taken at once. The best code for 10 MHz differs by corner (code 12 at tt, 0 at ss_cold and 30 at ff_hot in the trim search below).
 
 ## 4. Results
 
@@ -101,7 +104,7 @@ The amplifier-alone bench (`noise`) also fits each stage's gain and pole and the
 
 The project's sign-off is `signoff`, a command installed on the machine, which the project needs and does not contain. `signoff run signoff/baures.toml` runs every bench at the three corners, with 30 fixed-seed mismatch samples where a row asks for them, and holds each figure to the specification's row. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the list `signoff/pending`, which CI prints.
 
-The benches are plain ngspice decks in `benches/`. Each small-signal bench first runs the real charge pump and level shifters on a clock for 600 ns and sets its boost rail to the lowest level they hold. The loop gain comes from a differential Tian probe on both outputs. Its margins and its encirclements of -1 are measured by `scripts/loop_margins.tcl`, the trim search by `scripts/tune.tcl` and the stage fit by `scripts/stage_fit.tcl`. These measurements have their own tests in `tests/`, on inputs with known answers in `tests/cases/`. Two planted faults are checked by the sign-off: a wrapping sequencer count (`tests/faults/seq_count_wraps.patch`), which the sequencer bench must catch, and a short Q-enhancement resistor (`tests/faults/network_rq_short.patch`), which the loop bench must catch.
+The benches are plain ngspice decks in `benches/`. Each small-signal bench first runs the real charge pump and level shifters on a clock for 600 ns and sets its boost rail to the lowest level they hold. The loop gain comes from a differential Tian probe on both outputs. Its margins and its encirclements of -1 are measured by `scripts/loop_margins.tcl`, the trim search by `scripts/tune.tcl` and the stage fit by `scripts/stage_fit.tcl`. The stage fit (bench `stages`) runs the amplifier open loop on the real network and banks at codes 0, 16 and 31, with node B held at the reference, and fits the output at its admittance from 7 to 14 MHz. The whole-circuit wake-up runs at codes 0, 16 and 31 (`wakeup_c0`, `wakeup`, `wakeup_c31`), and `cm_spread` settles the output common mode in 30 fixed-seed mismatch samples. These measurements have their own tests in `tests/`, on inputs with known answers in `tests/cases/`. Two planted faults are checked by the sign-off: a wrapping sequencer count (`tests/faults/seq_count_wraps.patch`), which the sequencer bench must catch, and a short Q-enhancement resistor (`tests/faults/network_rq_short.patch`), which the loop bench must catch.
 
 ## 6. Build and run
 
@@ -116,6 +119,13 @@ The project's tests and the whole sign-off run with:
     make check
 
 CI (`.ci/run`) installs what it needs and runs `make check` on a clean clone.
+
+Two runs are kept outside CI, because they are made once a revision and take longer than a CI run allows:
+
+    make crossings
+    make tune_parasitic
+
+The first runs each block's shortest bench at the crossings of process, supply, temperature and passives that the specification's ranges allow (`benches/crossings/crossings.toml`), and writes `doc/crossings_table.rst`. The second runs the trim search with 50 fF added on nodes A and B and writes `doc/tune_parasitic_table.rst`. `doc/crossings.rst` describes both and records their misses.
 
 ## 7. Design notes
 

@@ -1,20 +1,14 @@
 # CMFB wake-up excursion and common-mode spread
 
 ## 1. Design
+The CMFB error pair is 32/1 in sixteen fingers on a 200 uA tail, and its pfet mirror is 64/1 in eight. The area holds their own offset and current error near 1 mV each at the output, and the tail current raises the loop gain, which the low-impedance replica on CMG otherwise holds near 25. The error tail is passed from NBIAS by a 0.42/8 device, so it ramps in about 30 ns after CMFB_EN.
 
-The CMFB error pair is 16/1 in eight fingers and its pfet mirror is 32/1 in four, so its own offset and the mirror's current error stay near 1 mV each. The preset before CMFB_EN comes from one replica sink (8/0.5, half a tail unit, gated from NBIAS with BIAS_EN) into a 4.6/0.5 diode that is the only replica of the output loads. The replica no longer waits for VCM, which rises late and sags while the bank recharges. The error tail is passed from NBIAS by a 0.42/8 device, so it ramps in about 30 ns after CMFB_EN. The measured figures are given in the table below (schematic, code 16).
-
-| Figure | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|
-| CMFB loop phase margin (deg) | 122.9 | 126.2 | 105.7 | `cmfb_loop` |
-| CMFB loop crossover (MHz) | 159 | 122 | 339 | `cmfb_loop` |
-| Settled common-mode error, worst of 30 samples (mV) | 8.5 | | | `cm_spread` |
-| Power-down supply current (uA) | | | 0.64 | `powerdown` |
+The output tails (stage 4 and feed-forward 3, 2 mA a side) take their bias from NBIASO, which the CMFB holds low until CMFB_EN. Then 8 uA from a 4/1 pfet mirror charges their gates into a 1.28/0.5 diode at the bias diode's current density, so the output current ramps over about 200 ns and settles before READY. A 43/0.5 sink on NBIASO, an eighth of the output tails, feeds a 52/1 pfet whose gate is the load gate (CMG), an eighth of one 384/1 load. A 2.7 kOhm res_high_po drops that replica's drain to about VCM, so it sees the loads' drain-source voltage. The replica sets CMG as the tails ramp, and the error pair trims the rest.
 
 ## 2. Common mode under mismatch
 
 ### Seen
-At tt and code 16 the settled output common mode had a sigma of 8.2 mV over 15 seeds (`cm_spread` bench in a scratch copy, 0.7 mV systematic).
+At tt and code 16 the settled output common mode of the first CMFB had a sigma of 8.2 mV over 15 seeds (`cm_spread` bench in a scratch copy, 0.7 mV systematic).
 
 ### Cause
 Each group of devices was given its own mismatch while every other device kept its nominal value, 15 seeds a group. The results are listed below.
@@ -31,29 +25,21 @@ Each group of devices was given its own mismatch while every other device kept i
 | CMFB sense resistors, error tail | under 0.2 |
 
 ### Fix
-The error pair, mirror and replica were resized as in Section 1. After the resize the error pair, mirror, diode and sink each contribute about 1.1 to 1.5 mV, and over 30 samples the error has a sigma of 3.8 mV and a worst case of 8.5 mV, under the 10 mV row. The VCM divider is now the largest single term outside the CMFB. Its five 1/21 res_high_po units could be drawn at 2/42, which halves that term.
+The error pair and mirror were first resized to 16/1 and 32/1, which brought the sigma to 3.8 mV on the first amplifier. The sweep was made on that amplifier and its output stage, whose replica was a 3.5/0.5 diode. On the second output stage, with its larger replica (43/0.5 and 51.5/1) and a loop gain of about 25, the bench `cm_spread` gave 2 of 30 samples over 10 mV (11.04 mV worst). The error pair and mirror were then doubled again with the error tail, and the VCM divider's units were widened from 1/21 to 2/42. The worst of 30 samples is now 9.2 mV, with a sigma of 4.3 mV (`signoff sim`, tt).
 
 ## 3. Output common mode during wake-up
 
 ### Seen
-From bias_en to READY both outputs fall to about 0.11 V at every corner (excursion 0.92 V at tt, 0.93 V at ss_cold and 0.99 V at ff_hot, from a scratch transient of the resonator with the enables driven through 1 kOhm), against 100 mV.
+From bias_en to READY both outputs fell to about 0.11 V at every corner (excursion 0.92 V at tt, 0.93 V at ss_cold and 0.99 V at ff_hot), against 100 mV.
 
 ### Cause
-NBIAS rises 12 to 14 ns after bias_en and turns on the 30 output-stage tails (2.5 mA) in about 6 ns. The load gates must first fall about 0.9 V from VDD before the loads conduct, and the CM capacitance of the outputs is only a few pF, so the outputs fall at about 0.5 V/ns as soon as the tails turn on. A replica preset can only follow the tails with a lag of C/gm at the gate node, about 2 pF of load gates and Miller capacitors. Scaling the replica by 2, 4 and 8 (up to 0.8 mA) left the dip at 0.73, 0.67 and 0.64 V. A 1 pF capacitor from BIAS_EN_B that drops the gates to the load threshold at bias_en halved the dip (0.48 V at tt) but lifted the outputs by up to 0.31 V at ff_hot before the tails turned on. It also disturbed the bank plates, so VCM settled later and the error at READY at ss_cold rose to 10.3 mV. The kick was therefore left out. While VCM is still low, any loop that follows VCM also moves the outputs by up to 0.3 V.
+NBIAS rises 12 to 14 ns after bias_en and turned on all the output tails (2.5 mA) in about 6 ns, while the load gates had to fall about 0.9 V from VDD before the loads conducted. The outputs see a few pF of capacitance and the network's resistance, so a mismatch of 10% between the load current and the tail current moves them by about 30 mV/ns and settles them 0.3 V away.
 
-### Fix
-The row cannot be met from the CMFB alone. The output-stage tails must wait for the CMFB, which needs a change outside this block: the stage-4 and feed-forward-3 tails (or the gates of the planned output cascodes) on their own bias line, released by the CMFB after CMFB_EN through a ramp of a few tens of ns while the loop is closed. The CMFB would then gain one output port for that line. The rows `wake_excursion`, `wake_excursion_code0` and `wake_excursion_code31` stand unmet until then. The slow error-tail ramp removes the 0.22 V step that the larger mirror otherwise caused at CMFB_EN.
+### Attempts
+1. Preset from a replica that followed NBIAS, scaled by 2, 4 and 8 (up to 0.8 mA): the dip fell only to 0.73, 0.67 and 0.64 V. A 1 pF kick from the inverted BIAS_EN that dropped the gates to the load threshold halved it (0.48 V at tt), but lifted the outputs by up to 0.31 V at ff_hot before the tails turned on.
+2. Output tails on NBIASO, passed from NBIAS at CMFB_EN by a 0.42/2 and then a 1/1 device, with the loads pulled to VDD until CMFB_EN and the replica sink on NBIASO: 537 mV and 645 mV at tt. NBIASO also took 300 ns to settle with the 0.42/2 pass device, and the 1/1 device pulled NBIAS down by 0.2 V as it charged 3.5 pF of gates.
+3. The same with the pull-up removed, so that the replica holds the load gates one threshold below VDD: 560 mV at tt. The tails still rose from 10% to 60% of their current in 20 ns, faster than the 6 pF of load gates can follow.
+4. NBIASO charged from its own 8 uA source into a scaled diode, as in Section 1: 47 mV at tt and 42 mV at ss_cold. Those two runs are the whole-circuit `wakeup` bench (tt from a scratch copy of its deck, ss_cold from `signoff sim`). A 5 uA source gave 46 mV but left NBIASO 5% low at READY.
 
-## 4. Wake-up at READY
-
-The whole-circuit wake-up figures measured on this revision are listed below (schematic).
-
-| Corner | Code | cm_error_mv | cm_excursion_mv | ready_ns | gain_10m_db | vboost_min_v |
-|---|---|---|---|---|---|---|
-| tt | 16 | 7.0 | 911 | 450.5 | 46.2 | 3.52 |
-| ss_cold | 16 | 9.1 | 891 | 450.7 | 47.8 | 3.36 |
-| tt | 0 | 19.1 | 923 | 450.5 | 46.4 | 3.52 |
-
-The error at READY is set mostly by VCM, which is still a few mV low at READY while the bank keepers recharge the off plates. The CMFB follows VCM within 1 mV once settled. At code 16 the error rose from 4.7 to 7.0 mV at tt and from 5.7 to 9.1 mV at ss_cold against the previous CMFB, whose systematic offset happened to offset part of the VCM lag. At code 0 it misses the 10 mV row (19.1 mV, against 13.5 mV before). Holding the keepers at VCM from a reference of their own is expected to remove most of it.
-
-The wake-up benches were not run at ff_hot, nor at ss_cold for code 0, nor at code 31 at all, and the runs outside CI at the crossings were not made for the CMFB.
+## 4. Results
+The figures of this revision are those of `signoff run signoff/baures.toml` given in the datasheet (README, Section 4), on the schematic.
