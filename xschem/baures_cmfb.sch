@@ -17,8 +17,8 @@ T {Replica sink 43/0.5 on NBIASO: an eighth of the output tails, so the preset f
 T {Error tail: four copies of the 100 uA bias diode} -60 220 0 0 0.25 0.25 {}
 T {Load gates} 760 -340 0 0 0.4 0.4 {}
 T {Replica of the output loads: 51.5/1, an eighth of one 384/1 load at an eighth of its current, trimmed for the error pair.
-Its low impedance lets CMG follow the output tails as NBIASO ramps. With no current it holds CMG one
-threshold below VDD, which keeps the loads off until CMFB_EN with no dead band to cross when the tails start.} 760 -310 0 0 0.25 0.25 {}
+Its low impedance lets CMG follow the output tails as NBIASO ramps. Before CMFB_EN it carries only the
+trickle, so the loads are off, and nothing holds CMG at VDD.} 760 -310 0 0 0.25 0.25 {}
 T {64/1 mirror in eight fingers: area for matching, 60.8/64 sets the preset share at CMG} 1360 -310 0 0 0.25 0.25 {}
 T {Loop compensation} 1360 -640 0 0 0.4 0.4 {}
 T {0.2 pF from CMG to each output: Miller on the load gates, over 80 degrees of margin at every corner.
@@ -306,8 +306,8 @@ C {devices/lab_pin.sym} 1600 -530 0 0 {name=l93 lab=CMG}
 C {devices/lab_pin.sym} 1600 -470 0 0 {name=l94 lab=OUTN}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M21
-L=0.5
-W=0.96
+L=2
+W=3.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -325,8 +325,8 @@ C {devices/lab_pin.sym} 1420 330 0 0 {name=l202 lab=VSS}
 C {devices/lab_pin.sym} 1420 300 0 1 {name=l203 lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=M22
-L=1
-W=4
+L=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -344,8 +344,8 @@ C {devices/lab_pin.sym} 1620 170 0 0 {name=l206 lab=VDD}
 C {devices/lab_pin.sym} 1620 200 0 1 {name=l207 lab=VDD}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=M23
-L=1
-W=4
+L=2
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -363,8 +363,8 @@ C {devices/lab_pin.sym} 1820 170 0 0 {name=l210 lab=VDD}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=l211 lab=VDD}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M24
-L=0.5
-W=0.96
+L=2
+W=3.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -381,8 +381,9 @@ C {devices/lab_pin.sym} 1780 400 0 0 {name=l213 lab=NBIASO}
 C {devices/lab_pin.sym} 1820 430 0 0 {name=l214 lab=VSS}
 C {devices/lab_pin.sym} 1820 400 0 1 {name=l215 lab=VSS}
 T {Output tail bias} 1360 120 0 0 0.4 0.4 {}
-T {NBIASO feeds the tails of stage 4 and feed-forward 3, held low until CMFB_EN. Then 6 uA from a
-4/1 mirror charges their 3.5 pF of gates into a 0.96/0.5 diode at the bias diode's current density.
+T {NBIASO feeds the tails of stage 4 and feed-forward 3, held low until CMFB_EN. Then 6 uA from an
+8/2 mirror charges their 3.5 pF of gates into a 3.84/2 diode at the bias diode's current density.
+Long devices: their mismatch moves every output tail and dominated the common-mode spread at 1/0.5.
 The output current ramps over about 200 ns, slowly enough for the replica and the loop to follow it,
 because a 10% mismatch of 2 mA moves the outputs by 30 mV/ns. NBIASO settles before READY.} 1360 150 0 0 0.25 0.25 {}
 
@@ -415,4 +416,4 @@ C {devices/lab_pin.sym} 1020 -90 0 0 {name=l230 lab=CMG}
 C {devices/lab_pin.sym} 980 -60 0 0 {name=l231 lab=NBIAS}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l232 lab=VSS}
 C {devices/lab_pin.sym} 1020 -60 0 1 {name=l233 lab=VSS}
-T {Trickle sink 0.5/2, about 1 uA from bias_en: holds CMG one threshold below VDD until CMFB_EN, so that the loads start with the tails} 1060 -40 0 0 0.2 0.2 {}
+T {Trickle sink 0.5/2, about 1 uA from bias_en: starts CMG down from VDD before CMFB_EN and keeps the replica conducting} 1060 -40 0 0 0.2 0.2 {}

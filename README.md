@@ -57,7 +57,7 @@ The macro's ports are listed below.
 
 ## 3. Operation
 
-While PD is high the sequencer is held in reset, the clock gate is closed, the bias is off, the output-load gates sit one threshold below VDD on a replica that carries no current, and the clamp gate is low. After PD falls the sequencer counts edges of CLK, including its two-stage synchroniser, as given below.
+While PD is high the sequencer is held in reset, the clock gate is closed, the bias is off, the output loads and the output tails are off, and the clamp gate is low. After PD falls the sequencer counts edges of CLK, including its two-stage synchroniser, as given below.
 
 | Event | Clock edge after PD falls | Time |
 |---|---|---|
