@@ -307,7 +307,7 @@ C {devices/lab_pin.sym} 1600 -470 0 0 {name=l94 lab=OUTN}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M21
 L=2
-W=3.84
+W=1.92
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -364,7 +364,7 @@ C {devices/lab_pin.sym} 1820 200 0 1 {name=l211 lab=VDD}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M24
 L=2
-W=3.84
+W=1.92
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -381,8 +381,8 @@ C {devices/lab_pin.sym} 1780 400 0 0 {name=l213 lab=NBIASO}
 C {devices/lab_pin.sym} 1820 430 0 0 {name=l214 lab=VSS}
 C {devices/lab_pin.sym} 1820 400 0 1 {name=l215 lab=VSS}
 T {Output tail bias} 1360 120 0 0 0.4 0.4 {}
-T {NBIASO feeds the tails of stage 4 and feed-forward 3, held low until CMFB_EN. Then 6 uA from an
-8/2 mirror charges their 3.5 pF of gates into a 3.84/2 diode at the bias diode's current density.
+T {NBIASO feeds the tails of stage 4 and feed-forward 3, held low until CMFB_EN. Then 3 uA from an
+8/2 mirror charges their 3.5 pF of gates into a 1.92/2 diode at the bias diode's current density.
 Long devices: their mismatch moves every output tail and dominated the common-mode spread at 1/0.5.
 The output current ramps over about 200 ns, slowly enough for the replica and the loop to follow it,
 because a 10% mismatch of 2 mA moves the outputs by 30 mV/ns. NBIASO settles before READY.} 1360 150 0 0 0.25 0.25 {}
