@@ -52,6 +52,7 @@ Sequencer netlist                        ``seq_tran``     ``benches/blocks/seq_t
 Loaded resonator, gain                   ``loaded_ac``    ``benches/loaded_ac.sp``
 Loaded resonator, loop gain              ``loop``         ``benches/loop.sp``
 Loaded resonator, common-mode loop gain  ``cmfb_loop``    ``benches/cmfb_loop.sp``
+Amplifier stage poles and zeros          ``stages``       ``benches/stages.sp``
 =======================================  ===============  =================================
 
 The block testbenches carry no corner header, so the configuration
@@ -117,41 +118,37 @@ kept outputs without simulating.
 ----------
 
 No block stopped working at a crossing, and every run of the last ``make crossings``
-completed. The loaded gain (41.6 dB or more), the loop phase margin (60.6 deg or
-more), the loop gain margin (24.8 dB or more), the tuning range (60.2 % or more) and
-the bias settling (68 ns or less) were judged met by signoff at every crossing.
+completed (573 s, two simulations at a time). Signoff judged the loaded gain (33.3 dB
+or more), the loop phase margin (60.2 deg or more), the loop gain margin (16.7 dB or
+more), the common-mode loop margin (99.2 deg or more), the tuning range (58.2 % or
+more) and the bias settling (87 ns or less) met at every crossing. The loop has no
+encirclement of -1, and the worst feed-forward zero error of the stage fit is 19.2 %
+(``ff_85_1v89_high``), against the project's 20 %.
 
 The centre-frequency error is missed at the two crossings that set the passives
 against the transistors. At ``ss_m40_1v71_low`` the best code is 31 and gives
-10.755 MHz (7.5 %), and at ``ff_85_1v89_high`` it is code 0 and gives 9.454 MHz
-(5.5 %). The bank's span covers the sign-off corners, where passives and transistors
+10.646 MHz (6.5 %), and at ``ff_85_1v89_high`` it is code 0 and gives 9.411 MHz
+(5.9 %). The bank's span covers the sign-off corners, where passives and transistors
 move together, and at these crossings the centre frequency lies beyond an end of the
-bank. The plan records this as a known miss (Baures architecture, Section 6).
+bank. The plan records this as a known miss (Baures architecture, Section 6), and the
+open items of the sign-off list it with these figures.
 
-That run did not include ``cmfb_loop``. It has been run at ``ss_m40_1v71_high`` alone,
-where signoff judged the common-mode phase margin met at 121.6 deg. The block
-testbench ``amp_cmfb`` gives 86 to 120 deg over the four crossings.
-
-At ``ff_85_1v71_low`` every tail of the loaded resonator is in triode. The drain-source
-voltages are 125, 91, 128 and 80 mV for stages 1 to 4, against saturation voltages
-of about 185 mV. This confirms the design review for stages 1, 2 and 4 (Baures design
-review, finding 22) and adds stage 3. The loaded gain still meets its row there. The
-loaded resonator's tails also leave saturation in stage 1 at ``ss_m40_1v71_low`` and
-in stages 2 and 4 at ``ff_85_1v89_high``. With its ideal 100 uA, ``amp_ac`` has at
-least one tail in triode at every crossing.
+Every tail of the amplifier is in saturation at every crossing. The least headroom is
+19 mV, in stage 1 of the loaded resonator at ``ff_85_1v71_low``, where the first
+amplifier had all four tails in triode. With its ideal 100 uA bias, ``amp_ac`` keeps
+55 mV or more.
 
 The level shifter gives partial levels at the ss crossings while its supply is held at
-1.01 V, as recorded for ss_cold in the design notes. The charge pump settles at 3.33 V
+1.01 V, as recorded for ss_cold in the design notes. The charge pump settles at 3.32 V
 or more, and the sequencer's events move by less than 0.5 ns over the crossings.
 
 4.2 Figures
 -----------
 
-The tables below were written with ``--saved`` from the outputs of the last
-``make crossings``, which ran ``benches/crossings/crossings.toml`` on the schematic
-netlists with estimated wire loads (no layout is extracted yet) and did not yet hold
-``cmfb_loop``. They give every figure that each testbench prints, then the rows as
-signoff judged them.
+The tables below were written by the last ``make crossings``, which ran
+``benches/crossings/crossings.toml`` on the schematic
+netlists with estimated wire loads (no layout is extracted yet). They give every
+figure that each testbench prints, then the rows as signoff judged them.
 
 .. include:: crossings_table.rst
 
@@ -171,17 +168,13 @@ The figures of both benches are given in the following table.
 .. include:: tune_parasitic_table.rst
 
 The best code is the same at every corner, the centre frequency at that code falls
-by 1 to 2 kHz, and the error at the best code stays below 0.5 %. The added capacitance
+by 3 to 5 kHz, and the error at the best code stays at 0.71 % or less (ss_cold). The added capacitance
 stands for wiring that the drawn core may add on these nodes (Baures design review,
 findings 7 and 18). The same run on the extracted core waits for the core layout.
 
 6. Not run
 ==========
 
-The crossings were run on the schematic only. Neither ``make crossings`` nor
-``make tune_parasitic`` has been run in full with the present script. The table of
-Section 4.2 was written again from the kept outputs, and the table of Section 5 is
-still that of the earlier run, with figures only. ``cmfb_loop`` has been
-run at one crossing. The other whole-circuit testbenches (``wakeup``, ``powerdown``,
-``f0_spread``, ``noise``, ``offset`` and the whole-circuit ``bias_start``) and the
-mismatch samples were not run at the crossings.
+The crossings were run on the schematic only. The whole-circuit testbenches
+(``wakeup``, ``powerdown``, ``f0_spread``, ``noise``, ``offset``, ``cm_spread`` and the
+whole-circuit ``bias_start``) and the mismatch samples were not run at the crossings.

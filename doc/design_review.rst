@@ -232,9 +232,11 @@ Findings 8 and 14 above are replaced by finding 17.
        tails turn on in a few ns while the load gates slew from VDD.
      - medium
      - Stage 4 and feed-forward 3 take their tail bias from NBIASO, which the CMFB holds
-       low until CMFB_EN and then charges from 8 uA, so the output current ramps over
-       about 200 ns. A replica of an eighth of the output stage on NBIASO moves the load
-       gates with the tails.
+       low until CMFB_EN and then charges from 3 uA into a scaled diode, so the output
+       current ramps over about 200 ns. A replica of an eighth of the output stage on
+       NBIASO moves the load gates with the tails, and the cascode gates rise over about
+       100 ns after bias_en. Seven attempts are recorded in the note on the wake-up
+       excursion.
      - ``wakeup``, ``wakeup_c0`` and ``wakeup_c31`` (rows ``wake_excursion``).
    * - 24
      - The output common-mode error under mismatch has a sigma of 5.5 mV at tt, and 3
@@ -247,11 +249,14 @@ Findings 8 and 14 above are replaced by finding 17.
      - The tails of stages 1, 2 and 4 are in triode at ff, 85 C, 1.71 V.
      - low
      - The unit pair is 8/0.5 at the bias diode's current density, which needs 0.1 V
-       less gate drive, and each inner node drops about 0.5 V at tt.
+       less gate drive, and each inner node drops about 0.5 V at tt. Every tail is in
+       saturation at every crossing, with 19 mV or more.
      - ``make crossings``, which prints each stage's tail headroom.
    * - 26
      - Bias settling is judged on NBIAS, which settles while the tail current is still
        11.7% off at ss_cold.
      - low
-     - ``bias_start`` judges a bench copy of a unit tail on NBIAS.
+     - ``bias_start`` judges a bench copy of a unit tail on NBIAS. The row holds (252 ns
+       at ss_cold), but the plan's 100 ns is missed, because the release edge still
+       disturbs the tail current after the bias has settled (note on bias settling).
      - ``bias_start``.

@@ -74,31 +74,33 @@ The table gives each row of the specification with the figure of each corner. Ev
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Loaded amplifier gain at 10 MHz | >= 30 dB | 46.3 | 47.9 | 42.4 | `loaded_ac` |
-| Loop phase margin, codes 0, 16, 31 | >= 45 deg | 64.9 | 60.6 | 75.1 | `loop` |
-| Loop gain margin, codes 0, 16, 31 | >= 6 dB | 25.5 | 26.8 | 24.3 | `loop` |
-| CMFB loop phase margin | >= 45 deg | 117.6 | 121.6 | 89.1 | `cmfb_loop` |
-| Centre-frequency error at the best code | <= 1 % | 0.46 | 0.47 | 0.16 | `tune` |
-| Tuning range | >= 50 % | 62.5 | 64.6 | 60.3 | `tune` |
-| Centre-frequency sigma/mean, code 16, 30 samples | <= 0.01 | 0.0018 | | | `f0_spread` |
-| Output common-mode error at READY | <= 10 mV | 4.7 | 5.7 | 5.2 | `wakeup` |
-| READY after PD falls | <= 500 ns | 450.5 | 450.7 | 450.3 | `wakeup` |
-| Whole circuit, gain at 10 MHz in transient | >= 30 dB | 46.2 | 47.8 | 42.4 | `wakeup` |
-| Active supply current | <= 8 mA | 5.69 | | | `wakeup` |
+| Loaded amplifier gain at 10 MHz | >= 30 dB | 34.9 | 33.3 | 35.9 | `loaded_ac` |
+| Loop phase margin, codes 0, 16, 31 | >= 45 deg | 79.3 | 70.4 | 62.4 | `loop` |
+| Loop gain margin, codes 0, 16, 31 | >= 6 dB | 16.9 | 16.7 | 17.0 | `loop` |
+| CMFB loop phase margin | >= 45 deg | 99.1 | 103.4 | 95.6 | `cmfb_loop` |
+| Centre-frequency error at the best code | <= 1 % | 0.16 | 0.71 | 0.18 | `tune` |
+| Tuning range | >= 50 % | 60.8 | 62.6 | 59.0 | `tune` |
+| Centre-frequency sigma/mean, code 16, 30 samples | <= 0.01 | 0.0025 | | | `f0_spread` |
+| Output common-mode error at READY, codes 0, 16, 31 | <= 10 mV | 3.7 | 3.8 | 1.3 | `wakeup`, `wakeup_c0`, `wakeup_c31` |
+| READY after PD falls | <= 500 ns | 450.4 | 450.7 | 450.3 | `wakeup` |
+| Whole circuit, gain at 10 MHz in transient, codes 0, 16, 31 | >= 30 dB | 34.7 | 33.0 | 35.7 | `wakeup`, `wakeup_c0`, `wakeup_c31` |
+| Active supply current | <= 8 mA | 6.29 | | | `wakeup` |
 | Power-down supply current | <= 5 uA | | | 0.64 | `powerdown` |
-| Bias settling | <= 500 ns | 44 | 103 | 107 | `bias_start` |
+| Bias settling, judged on a tail copy | <= 500 ns | 169 | 252 | 160 | `bias_start` |
 | Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | | `seq_bench` |
 | Loop encirclements of -1 (project row) | 0 | 0 | 0 | 0 | `loop` |
-| Lowest boost rail after READY (project row) | >= 3.2 V | 3.52 | 3.36 | 3.68 | `wakeup` |
-| Worst feed-forward zero error (project row) | <= 20 % | 6405 | 6467 | 6555 | `noise` |
-| Noise at 10 MHz (stretch, .noise estimate) | <= 6 nV/rtHz | 8.5 | 8.3 | 8.5 | `noise` |
-| Input offset sigma, 30 samples (stretch) | <= 3 mV | 2.1 | | | `offset` |
+| Lowest boost rail after READY, codes 0, 16, 31 (project row) | >= 3.2 V | 3.52 | 3.35 | 3.68 | `wakeup`, `wakeup_c0`, `wakeup_c31` |
+| Worst feed-forward zero error, codes 0, 16, 31 (project row) | <= 20 % | 3.0 | 15.3 | 12.7 | `stages` |
+| Output common-mode excursion, bias_en to READY, codes 0, 16, 31 (project row) | <= 100 mV | 69.3 | 53.6 | 90.3 | `wakeup`, `wakeup_c0`, `wakeup_c31` |
+| Settled output common-mode error, code 16, worst of 30 samples (project row) | <= 10 mV | 7.4 | | | `cm_spread` |
+| Noise at 10 MHz (stretch, .noise estimate) | <= 6 nV/rtHz | 5.75 | 5.55 | 5.72 | `noise` |
+| Input offset sigma, 30 samples (stretch) | <= 3 mV | 1.31 | | | `offset` |
 
-The project adds three rows of its own to the specification's. A loop with a right-half-plane pair can keep every unity crossing far from it, so the loop bench also counts the encirclements of -1. The bank switches were sized for a boost rail of 1.9 VDD at the slow corner, so the whole circuit's boost rail is held above 3.2 V. The replica that the small-signal benches run agrees with it within 10 mV at every corner (3.53, 3.36 and 3.69 V). The third row holds each feed-forward zero to the pole that it should cancel.
+Where a row lists several codes, each corner's figure is the worst of them. The project adds rows of its own to the specification's. A loop with a right-half-plane pair can keep every unity crossing far from it, so the loop bench also counts the encirclements of -1. The bank switches were sized for a boost rail of 1.9 VDD at the slow corner, so the whole circuit's boost rail is held above 3.2 V. The zero-error row holds each feed-forward zero to the pole that it should cancel, with the output on the real network at the code. The DAC and the next resonator see the output common mode from bias_en on, so it is held within 100 mV of VCM through the wake-up, and its settled value is held within 10 mV of 0.6 VDD in every mismatch sample.
 
-The model row and the three rows of the sequencer's flow are not measured yet, and the zero-placement row and the noise stretch row are missed. These stand in `signoff/pending`, with every part of the specification that is not built yet: the drawn amplifier core and its configuration of kind analog, the real-number model, the planted layout and model faults, the feed-forward zero placement and the corner crossings outside CI. The gain and centre-frequency rows are to be held on an extracted core, so their figures here are schematic figures only.
+The model row and the three rows of the sequencer's flow are not measured yet. These stand in `signoff/pending`, with every part of the specification that is not built yet: the drawn amplifier core and its configuration of kind analog, the real-number model, and the planted layout and model faults. The list also records the two crossings, run outside CI, where the centre-frequency error is missed. The gain and centre-frequency rows are to be held on an extracted core, so their figures here are schematic figures only.
 
-The amplifier-alone bench (`noise`) also fits each stage's gain and pole and the zeros of the multipath transfer function. At tt it gives stage poles of 4.0 GHz, 24 MHz, 1.9 GHz and 24 MHz (the last with the network's admittance at 10 MHz as load), and zeros at 0.68, 1.57 and 4.57 GHz, so the feed-forward zeros do not cancel the stage poles as the specification asks.
+The stage fit of `stages` at tt and code 16 gives p1 = 4.0 MHz, p2 = 78.9 MHz, p3 = 43.3 MHz and an output pole of 18.9 MHz, with zeros at 78.9, 43.4 and 18.9 MHz. The inner zeros stay within 2% of their poles at every corner. The output zero moves with 1/RC while the output pole is set by the tuned network, so it misses by up to 15.3% at ss_cold (note on feed-forward zero cancellation). The zero errors at codes 0, 16 and 31 are 3.0, 0.1 and 1.2% at tt, 15.3, 14.4 and 13.5% at ss_cold, and 2.2, 9.3 and 12.7% at ff_hot.
 
 ## 5. Verification
 

@@ -3,7 +3,7 @@
 ## Second amplifier
 Node 1 is the slow node and every node is ratio-defined, so each zero follows the pole that it cancels. The unit pair was chosen first (note on the unit pair), and the counts were then set for gain ratios that keep the three zeros well apart: 6 units in stage 1, 3 + 1 on node 2, 1 + 3 on node 3, and 3 + 40 on the output. The node capacitors were solved from the cancellation conditions with the stage fit's gains at tt, code 16, where the output pole comes from the resonator at the code.
 
-The bench `stages` runs the amplifier open loop on the real network and banks at codes 0, 16 and 31, with node B held at the reference, and fits the output's load at its admittance from 7 to 14 MHz. The table gives code 16 and the worst zero error of the three codes (schematic, this revision).
+The bench `stages` runs the amplifier open loop on the real network and banks at codes 0, 16 and 31, with node B held at the reference, and fits the output's load at its admittance from 7 to 14 MHz. The table gives code 16 and the worst zero error of the three codes (schematic).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -11,8 +11,10 @@ The bench `stages` runs the amplifier open loop on the real network and banks at
 | p1 (MHz) | 3.99 | 3.22 | 5.13 |
 | p2, its zero (MHz) | 78.9, 78.9 | 63.4, 63.4 | 101.3, 100.9 |
 | p3, its zero (MHz) | 43.3, 43.4 | 35.0, 35.3 | 55.5, 56.4 |
-| p4, its zero (MHz) | 18.9, 18.9 | 17.6, 15.1 | 21.5, 23.5 |
-| Worst zero error, codes 0, 16, 31 (%) | 2.9 | 15.2 | 12.8 |
+| p4, its zero (MHz) | 19.0, 19.0 | 17.6, 15.1 | 21.5, 23.5 |
+| Worst zero error, codes 0, 16, 31 (%) | 3.0 | 15.3 | 12.7 |
+
+These are the figures of `signoff run signoff/baures.toml` on this revision. At the crossings run outside CI the worst error is 19.2%, at ff, 85 C, 1.89 V with the passives high (`make crossings`).
 
 The inner zeros hold within 2% at every corner. The output pole does not follow 1/RC, because the network's admittance at 10 MHz is set by the resonator, which the bank tunes, while the zero follows node 1. The zero was therefore centred between ss_cold and ff_hot. The pfet loads' conductance grows with the unit current from ss_cold to ff_hot and moves the output pole the same way as the zero, which helps.
 

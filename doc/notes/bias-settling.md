@@ -26,3 +26,6 @@ None in the bias block. More capacitance on NBIAS would shrink the steps but slo
 | 5 pF | 154 | 164 |
 
 The steps come from the CMFB turning on, from the output common-mode collapse between bias_en and cmfb_en and from the clamp release, so the figure should be rerun once the CMFB preset and the amplifier core are revised. The NBIAS port, its level and its current density are unchanged.
+
+## Second amplifier
+With the output tails held until cmfb_en and ramped from NBIASO, the whole circuit settles in 169 ns at tt, 252 ns at ss_cold and 160 ns at ff_hot (`signoff run`, schematic). The release edge still sets the figure at ss_cold. The block alone settles in 75 to 87 ns at the four crossings run outside CI (`make crossings`).
