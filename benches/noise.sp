@@ -6,8 +6,8 @@ Baures amplifier input-referred noise
 * The amplifier runs open loop from a noiseless source at 0.6 VDD, loaded on
 * each output by the resonator's admittance at 10 MHz (about 2 kOhm and
 * 4.8 pF). No bank switch or clamp is in the circuit, because the kit gives a
-* fully-on thick-oxide switch negative thermal noise.
-* The noise is an estimate from .noise at 10 MHz.
+* fully-on thick-oxide switch negative thermal noise. The noise is an estimate
+* from .noise at 10 MHz.
 .include ../spice/baures_core.spice
 
 vdd       vdd    0      {vdd}

@@ -16,3 +16,6 @@ Three faults were met while the output stage of the second amplifier was sized, 
 1. Stage 4 drives the output directly, because its input sits high enough to keep its pairs in saturation there. Only feed-forward 3 runs through the cascodes. Their gates come from a unit device at VCM on a unit tail, lifted by half a unit current through 5.2 kOhm, plus one cascode finger, so the units' drain headroom follows their own saturation voltage (0.07 to 0.10 V of margin over the corners).
 2. The loads are 384/1, whose gates sit at 0.31 to 0.48 V over the corners. The 768/2 alternative carries the same current with half the conductance but four times the gate area, which the wake-up ramp cannot slew (note on the wake-up excursion).
 3. A 2.7 kOhm res_high_po drops the replica's drain to about VCM, and the replica is 52/1. The settled output common mode then lies within 5 mV of VCM at every corner in `stages`.
+
+## Output current
+At 10 MHz the output current comes from feed-forward 3, whose 40 units carry 1.2 to 2.7 mA a side over the corners, and the three stage-4 units only set the gain ratio of the output zero. In the whole-circuit transient at tt the 10 MHz output is 123 mV differential (bench `wakeup`), about 36 uA peak a side into the network's 0.58 mS, so the output stage runs far from its current limit.
