@@ -75,10 +75,9 @@ exists.
    * - 8
      - No feed-forward zero can land on the first pole.
      - medium
-     - Zeros are placed on p2 to p4, and p1 is kept above 200 MHz. Not met by the
-       present amplifier, which holds node 2 near 24 MHz for loop stability, and
-       listed as open.
-     - ``noise``, which also fits each stage's gain and pole and the zeros of the
+     - Zeros were placed on p2 to p4 with p1 above 200 MHz. That fix was wrong, and
+       finding 17 replaces it.
+     - ``stages``, which fits each stage's gain and pole and the zeros of the
        multipath transfer function (``scripts/stage_fit.tcl``).
    * - 9
      - With the output-load gates at their nominal level in power-down, each output
@@ -131,10 +130,10 @@ schematic at tt before it was entered here.
        for real s between 0 and -200 MHz, so feed-forward path 3 cannot cancel an
        output pole near 17 MHz.
      - medium
-     - Still open. The present core has p1 = 4.0 GHz, p2 = 24 MHz, p3 = 1.9 GHz and
-       p4 = 24 MHz, with zeros at 0.68, 1.57 and 4.57 GHz, so no zero cancels its
-       pole. Each zero-to-pole error is now reported.
-     - ``noise`` stage fit at every corner.
+     - The first core had p1 = 4.0 GHz, p2 = 24 MHz, p3 = 1.9 GHz and p4 = 24 MHz,
+       with zeros at 0.68, 1.57 and 4.57 GHz, so no zero cancelled its pole. Finding
+       17 replaces this case with its fix.
+     - ``stages`` stage fit at every corner.
    * - 15
      - A resonator whose Rq is 4.8 kOhm instead of 5.2 kOhm oscillates, growing with
        a time constant of about 2 us, but the loop gain never crosses unity near
