@@ -10,44 +10,26 @@ Baures amplifier stage poles and feed-forward zeros in place
 * turn, with the next node's response recorded too. The run repeats at codes
 * 0, 16 and 31.
 .param code=16
+.param input_ac=0
 .include ../spice/baures_analog.spice
-
-vdd       vdd    0      {vdd}
-vref      vref   0      {0.6*vdd}
-vbst      vboost 0      {2*vdd}
-vpd       pd     0      0
-vben      ben    0      {vdd}
-vcen      cen    0      {vdd}
-
-* code pins, LSB first
-vc0       code0  0      {vdd*(floor(code/1)-2*floor(code/2))}
-vc1       code1  0      {vdd*(floor(code/2)-2*floor(code/4))}
-vc2       code2  0      {vdd*(floor(code/4)-2*floor(code/8))}
-vc3       code3  0      {vdd*(floor(code/8)-2*floor(code/16))}
-vc4       code4  0      {vdd*(floor(code/16)-2*floor(code/32))}
+.include lib/resonator_bench.sp
 .include lib/boost_replica.sp
 
-* differential input, INN held at the reference
-vin       inn    vref   dc 0
-vid       inp    inn    dc 0 ac 1
+* differential amplifier input, AINN held at the reference
+vin       ainn   vref   dc 0
+vid       ainp   ainn   dc 0 ac 1
 
 * amplifier, open loop
 xbias     vdd 0 pd ben nbias vcm                   baures_bias
-xcore     vdd 0 inp inn outp outn nbias nbiaso cmg vcm    baures_core
+xcore     vdd 0 ainp ainn outp outn nbias nbiaso cmg vcm  baures_core
 xcmfb     vdd 0 outp outn vcm nbias cen cmg nbiaso  baures_cmfb
 xclamp    outp outn clamp 0                        baures_clamp
 vclamp    clamp  0      0
 
-* resonator with node B and the resonator input at the reference
+* resonator with node B at the reference and its input quiet
 xkeep     vdd 0 pd kvcm                            baures_keep
-xres      vdd 0 vref vref sump sumn vref vref outp outn kvcm
+xres      vdd 0 inp inn sump sumn vref vref outp outn kvcm
 +         code0 code1 code2 code3 code4 vboost     baures_resonator
-
-* modulator loads
-xrdp      sump   vref   0   sky130_fd_pr__res_high_po W=1 L=29.6
-xrdn      sumn   vref   0   sky130_fd_pr__res_high_po W=1 L=29.6
-xrlp      outp   vref   0   sky130_fd_pr__res_high_po W=1 L=29.6
-xrln      outn   vref   0   sky130_fd_pr__res_high_po W=1 L=29.6
 
 * estimated wire loads of the bias lines
 cwnb      nbias  0      150f
@@ -63,7 +45,7 @@ i3n       0      xcore.n3n  dc 0 ac 0
 i4p       0      outp       dc 0 ac 0
 i4n       0      outn       dc 0 ac 0
 
-.save v(inp) v(inn) v(outp) v(outn) v(rboost)
+.save v(ainp) v(ainn) v(outp) v(outn) v(rboost)
 .save v(xcore.n1p) v(xcore.n1n) v(xcore.n2p) v(xcore.n2n) v(xcore.n3p) v(xcore.n3n)
 
 .control
@@ -84,7 +66,7 @@ foreach code 0 16 31
   * input driven
   alter vid ac = 1
   ac dec 20 1e6 3e9
-  let vin = v(inp) - v(inn)
+  let vin = v(ainp) - v(ainn)
   let v1 = v(xcore.n1p) - v(xcore.n1n)
   let v2 = v(xcore.n2p) - v(xcore.n2n)
   let v3 = v(xcore.n3p) - v(xcore.n3n)
