@@ -9,7 +9,7 @@
 * Node 1 is the slow node. Each feed-forward path drives the node behind the
 * stages that it bypasses, and its zero is put on that node's pole: the unit
 * counts fix the gain ratios, and the MIM capacitors of nodes 1 to 3 place
-* their poles against the output's, which the resonator sets (about 17 MHz
+* their poles against the output's, which the resonator sets (about 19 MHz
 * at tt). Every inner node is a res_high_po load and a MIM capacitor, and
 * every gain is a unit gm, tied to 1/R by the constant-gm bias, times a load,
 * so the three inner zeros follow their poles at every corner.
@@ -147,8 +147,9 @@ xb6       VS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4
 xcv       VCAS VSS  sky130_fd_pr__cap_mim_m3_1 W=38.73 L=38.73 MF=1  $ 3 pF
 
 * ------------------------------------------------------------------ output loads
-* 1.9 mA a side at tt. L = 2 keeps their conductance under a seventh of the
-* network's at ff_hot, and W leaves CMG 0.3 V or more above ground at ss_cold.
+* 1.9 mA a side at tt. L = 1 keeps their gate area small enough for CMG to
+* follow the wake-up ramp, and W leaves CMG 0.3 V or more above ground at
+* ss_cold. Their conductance is 11% (ss_cold) to 31% (ff_hot) of the network's.
 xpp       OUTP CMG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=384 nf=48
 +         ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
 +         pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
