@@ -11,9 +11,9 @@ XHOME      := $(abspath $(BUILD))/xhome
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist seq clean
+.PHONY: all netlist seq layout extracted clean
 
-all: netlist seq
+all: netlist seq layout extracted
 
 # ------------------------------------------------------------------------------
 # Leaf cells: xschem schematics to SPICE
@@ -44,6 +44,42 @@ $(SEQ)/baures_seq.v: rtl/baures_seq.sv scripts/synth_seq.tcl
 
 $(SEQ)/baures_seq.spice: $(SEQ)/baures_seq.v scripts/seq_spice.tcl
 	tclsh scripts/seq_spice.tcl $< $@
+
+# ------------------------------------------------------------------------------
+# Amplifier core layout: Magic Tcl to .mag and GDS
+# ------------------------------------------------------------------------------
+
+LAYOUT     := $(BUILD)/layout
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+DRAWN      := baures_core baures_cmfb baures_bias
+
+layout: $(patsubst %,$(LAYOUT)/%.gds,$(DRAWN))
+
+# The device generators write their cells into the working folder, which the
+# drawn cells share.
+# A script adds to a cell that it finds saved, so its own cells go first.
+$(LAYOUT)/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/$*.mag $(LAYOUT)/$*_*.mag
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(abspath $<) > $*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(LAYOUT)/$*.log; echo "no layout for $*"; exit 1; }
+
+# Magic's extraction, as signoff makes it, with parallel fingers merged into
+# nf devices; the configurations simulate these netlists.
+MERGED := $(patsubst %,$(BUILD)/merged/%.spice,$(DRAWN))
+
+extracted: $(MERGED)
+
+$(BUILD)/merged/%.spice: $(LAYOUT)/%.gds $(NETLISTS) scripts/merge_fingers.tcl
+	@mkdir -p $(@D)
+	signoff extract signoff/core.toml $* > $(BUILD)/merged/$*.log 2>&1 || { cat $(BUILD)/merged/$*.log; exit 1; }
+	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/$*.spice $@
+
+# layout picture for the datasheet, committed
+doc/baures_core_layout.png: $(LAYOUT)/baures_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 clean:
 	rm -rf $(BUILD)

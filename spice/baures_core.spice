@@ -93,19 +93,22 @@ xf3_39    XP   XN   INP  INN  NBIASO VSS baures_pair
 * ------------------------------------------------------------------ resistor loads
 * Each load drops about 0.5 V at tt, which keeps the next tails out of triode
 * at ff, 85 C, 1.71 V, where the unit current is 1.35 times that of tt.
-xr1p      VDD  N1P  VSS sky130_fd_pr__res_high_po W=1 L=4.934     $ 1.98 kOhm, 6 units
-xr1n      VDD  N1N  VSS sky130_fd_pr__res_high_po W=1 L=4.934
-xr2p      VDD  N2P  VSS sky130_fd_pr__res_high_po W=1 L=7.401     $ 2.78 kOhm, 4 units
-xr2n      VDD  N2N  VSS sky130_fd_pr__res_high_po W=1 L=7.401
-xr3p      VDD  N3P  VSS sky130_fd_pr__res_high_po W=1 L=7.401     $ 2.78 kOhm, 4 units
-xr3n      VDD  N3N  VSS sky130_fd_pr__res_high_po W=1 L=7.401
+xr1p      VDD  N1P  VSS sky130_fd_pr__res_high_po W=1.41 L=7.41   $ 1.98 kOhm, 6 units
+xr1n      VDD  N1N  VSS sky130_fd_pr__res_high_po W=1.41 L=7.41
+xr2p      VDD  N2P  VSS sky130_fd_pr__res_high_po W=1.41 L=10.89  $ 2.78 kOhm, 4 units
+xr2n      VDD  N2N  VSS sky130_fd_pr__res_high_po W=1.41 L=10.89
+xr3p      VDD  N3P  VSS sky130_fd_pr__res_high_po W=1.41 L=10.89  $ 2.78 kOhm, 4 units
+xr3n      VDD  N3N  VSS sky130_fd_pr__res_high_po W=1.41 L=10.89
 
 * ------------------------------------------------------------------ node capacitors
-* Across each node pair, so each side sees twice the value. Each is seven
-* times or more the device and wire capacitance on its node.
-xc1       N1P  N1N  sky130_fd_pr__cap_mim_m3_1 W=72.76 L=72.76 MF=1  $ 10.6 pF, p1 4.0 MHz
-xc2       N2P  N2N  sky130_fd_pr__cap_mim_m3_1 W=13.29 L=13.29 MF=1  $ 0.35 pF, p2 79 MHz
-xc3       N3P  N3N  sky130_fd_pr__cap_mim_m3_1 W=17.91 L=17.91 MF=1  $ 0.64 pF, p3 43 MHz
+* Across each node pair, so each side sees twice the value. Sized on the
+* extracted core, whose wiring and the extra capacitance that Magic finds
+* over each MIM add 14% to node 2 and 10% to node 3: xc2 and xc3 are that
+* much smaller than the schematic alone would need. xc1 centres the output
+* zero on its pole between ss_cold and ff_hot.
+xc1       N1P  N1N  sky130_fd_pr__cap_mim_m3_1 W=73.00 L=73.00 MF=1  $ 10.7 pF, p1 3.8 MHz
+xc2       N2P  N2N  sky130_fd_pr__cap_mim_m3_1 W=12.28 L=12.28 MF=1  $ 0.31 pF, p2 79 MHz
+xc3       N3P  N3N  sky130_fd_pr__cap_mim_m3_1 W=16.96 L=16.96 MF=1  $ 0.59 pF, p3 43 MHz
 
 * ------------------------------------------------------------------ output cascodes
 * One 4/0.3 finger for each feed-forward 3 unit. They take the units' drain
@@ -137,7 +140,7 @@ xb3       VCAS PB VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2
 xb4       VCAS VCAS VY VSS sky130_fd_pr__nfet_01v8 L=0.3 W=4 nf=1
 +         ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
 +         pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
-xrs       VY   VS   VSS sky130_fd_pr__res_high_po W=1 L=14.803    $ 5.2 kOhm
+xrs       VY   VS   VSS sky130_fd_pr__res_high_po W=1.41 L=21.32  $ 5.2 kOhm
 xb5       VDD VCM VS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4
 +         ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
 +         pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'

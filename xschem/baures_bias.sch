@@ -12,7 +12,7 @@ T {Enable logic} -340 -480 0 0 0.4 0.4 {}
 T {Constant-gm core} 160 -480 0 0 0.4 0.4 {}
 T {Start-up} 760 -480 0 0 0.4 0.4 {}
 T {VCM divider} 1260 -480 0 0 0.4 0.4 {}
-T {Units 2 um wide: the divider sets the output common mode, and 2/42 halves its mismatch against 1/21} 1260 -420 0 0 0.2 0.2 {}
+T {Units 2.85 um wide, a generator width: the divider sets the output common mode, and 2.85/61 has a third of the mismatch of 1/21} 1260 -420 0 0 0.2 0.2 {}
 
 C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -600 -370 0 0 {name=p2 lab=VSS}
@@ -141,11 +141,21 @@ C {devices/lab_pin.sym} 380 -200 0 0 {name=l46 lab=NBIAS}
 C {devices/lab_pin.sym} 420 -170 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l48 lab=VSS}
 
-T {2/3.5: gm of M1 times R near 1 sets 100 uA} 220 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 -50 0 0 {name=R1 W=2 L=3.5 model=res_high_po spiceprefix=X mult=1}
+T {2.85/5.49: gm of M1 times R near 1 sets 100 uA} 220 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 -50 0 0 {name=R1 W=2.85 L=5.49 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 -80 0 1 {name=l49 lab=NR}
 C {devices/lab_pin.sym} 200 -20 0 1 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 180 -50 0 0 {name=l51 lab=VSS}
+
+T {24/0.5 in six fingers: off fingers that part M1 from M2 and close the row} 420 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -50 0 0 {name=MD1 L=0.5 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 -80 0 1 {name=l97 lab=NR}
+C {devices/lab_pin.sym} 380 -50 0 0 {name=l98 lab=VSS}
+C {devices/lab_pin.sym} 420 -20 0 1 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 420 -50 0 1 {name=l100 lab=VSS}
 
 T {1/0.25: holds PG at VDD when off} 620 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MPG L=0.25 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -217,24 +227,24 @@ C {devices/lab_pin.sym} 1280 -400 0 0 {name=l77 lab=ENB}
 C {devices/lab_pin.sym} 1320 -370 0 1 {name=l78 lab=VT}
 C {devices/lab_pin.sym} 1320 -400 0 1 {name=l79 lab=VDD}
 
-T {1/21.25: five 7.2 k units, two over three, the top two 0.3 um short for MPD} 1340 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 -250 0 0 {name=RT1 W=2 L=41.9 model=res_high_po spiceprefix=X mult=1}
+T {2.85/61.08: five 7.1 k units, two over three, the top two 0.86 um short for MPD} 1340 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 -250 0 0 {name=RT1 W=2.85 L=60.22 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -280 0 1 {name=l80 lab=VT}
 C {devices/lab_pin.sym} 1300 -220 0 1 {name=l81 lab=VD1}
 C {devices/lab_pin.sym} 1280 -250 0 0 {name=l82 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1300 -150 0 0 {name=RT2 W=2 L=41.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -150 0 0 {name=RT2 W=2.85 L=60.22 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -180 0 1 {name=l83 lab=VD1}
 C {devices/lab_pin.sym} 1300 -120 0 1 {name=l84 lab=VCM}
 C {devices/lab_pin.sym} 1280 -150 0 0 {name=l85 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1300 -50 0 0 {name=RB1 W=2 L=42.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -50 0 0 {name=RB1 W=2.85 L=61.08 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -80 0 1 {name=l86 lab=VCM}
 C {devices/lab_pin.sym} 1300 -20 0 1 {name=l87 lab=VD2}
 C {devices/lab_pin.sym} 1280 -50 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1300 50 0 0 {name=RB2 W=2 L=42.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 50 0 0 {name=RB2 W=2.85 L=61.08 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 20 0 1 {name=l89 lab=VD2}
 C {devices/lab_pin.sym} 1300 80 0 1 {name=l90 lab=VD3}
 C {devices/lab_pin.sym} 1280 50 0 0 {name=l91 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1300 150 0 0 {name=RB3 W=2 L=42.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 150 0 0 {name=RB3 W=2.85 L=61.08 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 120 0 1 {name=l92 lab=VD3}
 C {devices/lab_pin.sym} 1300 180 0 1 {name=l93 lab=VSS}
 C {devices/lab_pin.sym} 1280 150 0 0 {name=l94 lab=VSS}

@@ -40,8 +40,8 @@ C {devices/opin.sym} -300 -140 0 0 {name=p9 lab=CMG}
 C {devices/opin.sym} -300 -110 0 0 {name=p10 lab=NBIASO}
 
 C {sky130_fd_pr/res_high_po.sym} 0 -400 0 0 {name=R1
-W=1
-L=314
+W=0.69
+L=216.24
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -50,8 +50,8 @@ C {devices/lab_pin.sym} 0 -370 0 0 {name=l2 lab=SENSE}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l3 lab=VSS}
 
 C {sky130_fd_pr/res_high_po.sym} 200 -400 0 0 {name=R2
-W=1
-L=314
+W=0.69
+L=216.24
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -123,6 +123,26 @@ C {devices/lab_pin.sym} 120 120 0 0 {name=l19 lab=TAIL_A}
 C {devices/lab_pin.sym} 80 150 0 0 {name=l20 lab=GATE_A}
 C {devices/lab_pin.sym} 120 180 0 0 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 120 150 0 1 {name=l22 lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=M26
+L=1
+W=8
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 120 0 0 {name=l240 lab=TAIL_A}
+C {devices/lab_pin.sym} 280 150 0 0 {name=l241 lab=VSS}
+C {devices/lab_pin.sym} 320 180 0 0 {name=l242 lab=VSS}
+C {devices/lab_pin.sym} 320 150 0 1 {name=l243 lab=VSS}
+T {Pair dummies: one 2/1 finger at each end of the two pair rows, held off} 340 190 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M5
 L=0.5
@@ -388,8 +408,8 @@ The output current ramps over about 200 ns, slowly enough for the replica and th
 because a 10% mismatch of 2 mA moves the outputs by 30 mV/ns. NBIASO settles before READY.} 1360 150 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/res_high_po.sym} 900 -100 0 0 {name=R3
-W=1
-L=6.7
+W=1.41
+L=9.89
 model=res_high_po
 spiceprefix=X
 mult=1}
