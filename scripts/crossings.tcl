@@ -188,13 +188,20 @@ proc crossings::prepare {} {
 # ------------------------------------------------------------------------------
 
 # The output of signoff sim, kept in build/crossings. A non-zero exit leaves
-# Tcl's own trailer as the last line, which parse skips.
+# Tcl's own trailer as the last line, which parse skips. The tail probes name
+# schematic devices, which an extraction renumbers, so the benches that carry
+# them run on the schematic.
 proc crossings::simulate {label benches corners} {
     variable config
     variable jobs
+    variable tailed
+    set options {}
+    foreach bench $benches {
+        if {[dict exists $tailed $bench]} {set options --schematic}
+    }
     file mkdir build/crossings
-    puts "signoff sim $config $benches --corner [join $corners ,] -j $jobs"
-    catch {exec signoff sim $config {*}$benches --corner [join $corners ,] -j $jobs 2>@1} output
+    puts "signoff sim $config $benches --corner [join $corners ,] -j $jobs $options"
+    catch {exec signoff sim $config {*}$benches --corner [join $corners ,] -j $jobs {*}$options 2>@1} output
     write_file build/crossings/$label.out "$output\n"
     return $output
 }
