@@ -118,17 +118,17 @@ kept outputs without simulating.
 ----------
 
 No block stopped working at a crossing, and every run of the last ``make crossings``
-completed (573 s, two simulations at a time). Signoff judged the loaded gain (33.3 dB
-or more), the loop phase margin (60.2 deg or more), the loop gain margin (16.7 dB or
-more), the common-mode loop margin (99.2 deg or more), the tuning range (58.2 % or
-more) and the bias settling (87 ns or less) met at every crossing. The loop has no
-encirclement of -1, and the worst feed-forward zero error of the stage fit is 19.2 %
-(``ff_85_1v89_high``), against the project's 20 %.
+completed (588 s, two simulations at a time). Signoff judged the loaded gain (33.5 dB
+or more), the loop phase margin (52.4 deg or more), the loop gain margin (18.5 dB or
+more), the common-mode loop margin (101.1 deg or more), the tuning range (57.7 % or
+more) and the bias settling (113 ns or less) met at every crossing. The loop has no
+encirclement of -1, and the worst feed-forward zero error of the stage fit is 18.5 %
+(``ss_m40_1v71_low``), against the project's 20 %.
 
 The centre-frequency error is missed at the two crossings that set the passives
 against the transistors. At ``ss_m40_1v71_low`` the best code is 31 and gives
-10.646 MHz (6.5 %), and at ``ff_85_1v89_high`` it is code 0 and gives 9.411 MHz
-(5.9 %). The bank's span covers the sign-off corners, where passives and transistors
+10.608 MHz (6.1 %), and at ``ff_85_1v89_high`` it is code 0 and gives 9.375 MHz
+(6.2 %). The bank's span covers the sign-off corners, where passives and transistors
 move together, and at these crossings the centre frequency lies beyond an end of the
 bank. The plan records this as a known miss (Baures architecture, Section 6), and the
 open items of the sign-off list it with these figures.
@@ -146,17 +146,21 @@ or more, and the sequencer's events move by less than 0.5 ns over the crossings.
 -----------
 
 The tables below were written by the last ``make crossings``, which ran
-``benches/crossings/crossings.toml`` on the schematic
-netlists with estimated wire loads (no layout is extracted yet). They give every
-figure that each testbench prints, then the rows as signoff judged them.
+``benches/crossings/crossings.toml`` with the core, the bias and the CMFB as their
+extracted layouts (parallel fingers merged) and every other block as its schematic
+with estimated wire loads. ``amp_ac`` and ``loaded_ac`` read each tail's operating
+point by its device name, which the extraction renumbers, so these two run on the
+schematic netlists. The tables give every figure that each testbench prints, then
+the rows as signoff judged them.
 
 .. include:: crossings_table.rst
 
 5. Trim search with added node capacitance
 ==========================================
 
-``make tune_parasitic`` runs the trim search at tt, ss_cold and ff_hot on the
-schematic netlists, both as the sign-off's ``tune`` bench and as the bench
+``make tune_parasitic`` runs the trim search at tt, ss_cold and ff_hot, with the
+core, the bias and the CMFB as their extracted layouts, both as the sign-off's
+``tune`` bench and as the bench
 ``tune_parasitic`` of ``benches/crossings/crossings.toml``. The latter passes
 ``--node-cap 50f`` to ``scripts/tune.tcl``, which places 50 fF from each of SUMP,
 SUMN (node A), ``xdut.bp`` and ``xdut.bn`` (node B) to ground. The ``tune`` bench of
@@ -168,13 +172,16 @@ The figures of both benches are given in the following table.
 .. include:: tune_parasitic_table.rst
 
 The best code is the same at every corner, the centre frequency at that code falls
-by 3 to 5 kHz, and the error at the best code stays at 0.71 % or less (ss_cold). The added capacitance
-stands for wiring that the drawn core may add on these nodes (Baures design review,
-findings 7 and 18). The same run on the extracted core waits for the core layout.
+by 3 to 5 kHz, and the error at the best code stays at 0.55 % or less (ff_hot). The
+added capacitance stands for wiring that the top level may add on these nodes
+(Baures design review, findings 7 and 18). ``signoff sim`` prints every verdict as
+met on the schematic, but the figures come from the extractions that the
+configuration names (key ``extracted``).
 
 6. Not run
 ==========
 
-The crossings were run on the schematic only. The whole-circuit testbenches
+``amp_ac`` and ``loaded_ac`` were run at the crossings on the schematic only. The
+whole-circuit testbenches
 (``wakeup``, ``powerdown``, ``f0_spread``, ``noise``, ``offset``, ``cm_spread`` and the
 whole-circuit ``bias_start``) and the mismatch samples were not run at the crossings.

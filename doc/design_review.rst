@@ -259,3 +259,70 @@ Findings 8 and 14 above are replaced by finding 17.
        at ss_cold), but the plan's 100 ns is missed, because the release edge still
        disturbs the tail current after the bias has settled (note on bias settling).
      - ``bias_start``.
+
+4. Layout review
+================
+
+The core, its bias and the CMFB were drawn and every bench of the resonator was
+moved onto their extracted netlists. Findings 27 to 32 are the failures met on the
+way, with the fix and the run that covers each. The notes named in the table hold
+the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - 27
+     - The core's own row (gain at 10 MHz with its bias and CMFB) is refused by the
+       sign-off of kind analog while the bias and the CMFB have no layout.
+     - high
+     - The bias and the CMFB are drawn too and signed off beside the core in
+       ``signoff/core.toml`` (note on the bias and CMFB layout).
+     - ``signoff run signoff/core.toml`` (row ``core_gain``).
+   * - 28
+     - The schematics name res_high_po widths of 1 and 2 um, which the kit's
+       generators cannot draw, and the extraction carries the drawn width.
+     - medium
+     - Every drawn resistor moved to a generator width with the same resistance at tt
+       (note on resistor widths).
+     - LVS of ``signoff/core.toml``; ``cmfb_loop`` and ``bias_start``.
+   * - 29
+     - On the first extraction p2 fell by 12% and p3 by 9%, from the wiring on nodes 2
+       and 3 and the extra capacitance over each MIM, and the output zero missed its
+       pole by 30.9% at ff_hot.
+     - high
+     - xc2 and xc3 are sized on the extraction (0.31 and 0.59 pF), which puts p2 and
+       p3 back on their zeros. xc1 (10.7 pF) re-centres the output zero between
+       ss_cold and ff_hot.
+     - ``stages`` at every corner (row ``zero_error``).
+   * - 30
+     - 11 fF between the CMG and sense trunks of the CMFB made the output common mode
+       ring through the wake-up, 120 mV at tt.
+     - high
+     - A grounded shield between the trunks and the sense track moved beside VSS; the
+       coupling is 1.4 fF (note on CMFB sense coupling).
+     - ``wakeup``, ``wakeup_c0`` and ``wakeup_c31`` (rows ``wake_excursion``).
+   * - 31
+     - Magic extracts each gate finger as a device, and the whole-circuit runs became
+       2.5 times slower, past CI's 30 minutes.
+     - medium
+     - ``scripts/merge_fingers.tcl`` merges parallel fingers into nf devices, and the
+       configurations simulate these netlists (key ``extracted``), which keep every
+       capacitor of the extraction.
+     - ``loaded_ac`` at tt on both netlists (note on the core array layout); the
+       merge's own tests.
+   * - 32
+     - Magic's extraction adds 0.089 fF/um2 between the plates of each MIM on top of
+       the kit's device model, about 4% of its value.
+     - medium
+     - The node capacitors are sized on the extraction, which the sign-off simulates.
+       If that capacitance is not on silicon, p1 to p3 sit up to 4% higher, and the
+       output zero, which moves about twice as far as p1, may leave the 20% of the
+       zero-error row at one corner. It stays open until a silicon or field-solver
+       figure for the MIM is available.
+     - Not run.

@@ -6,7 +6,7 @@ Every path of the amplifier is a row of `baures_pair`, so the unit was chosen fi
 The unit is now 8/0.5 in four fingers a side, with the 16/0.5 tail as before. At half the tail current each input device runs at the current density of the bias diode (16/0.5 at the full unit current), so its gm follows the bias diode's, which the constant-gm loop ties to 1/R. Its gate-source voltage is 0.1 V lower than the old unit's, which leaves the tail about 0.1 V above its saturation voltage at VCM at every corner.
 
 ## Figures
-The table gives one input device at its corner's own current from the constant-gm bias (the tail current of a stage-1 unit in the bench `stages`, halved), with the drain at VCM and the gate at VCM. The capacitances are AC figures at 10 MHz with the other terminals at AC ground. R1 is the stage-1 load (res_high_po, W = 1 um, L = 4.934 um).
+The table gives one input device at its corner's own current from the constant-gm bias (the tail current of a stage-1 unit in the bench `stages`, halved), with the drain at VCM and the gate at VCM. The capacitances are AC figures at 10 MHz with the other terminals at AC ground. R1 is the stage-1 load (res_high_po, W = 1 um, L = 4.934 um at the time; now W = 1.41 um, L = 7.41 um of the same resistance, a width that the kit draws).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

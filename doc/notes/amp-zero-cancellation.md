@@ -1,5 +1,8 @@
 # Feed-forward zero cancellation
 
+## Extracted core
+On the first extraction of the drawn core the node capacitances grew by 4% on node 1, 14% on node 2 and 10% on node 3, from the wiring and from the capacitance that Magic adds over each MIM. At tt p2 fell to 69.2 MHz and p3 to 39.5 MHz, and the zero errors rose to 17.8% at tt and 30.9% at ff_hot. xc2 and xc3 were then made 14% and 10% smaller (12.28 and 16.96 um square), which put p2 and p3 back on their zeros (0.3% and 2.2% at tt). The output zero still sat 7% higher than on the schematic, because the stage-1 gain fitted 4% higher on the extraction. xc1 was tried at 10.2 pF (zero errors 11.3% at tt, 5.3% at ss_cold and 22.6% at ff_hot) and 11.1 pF (8.8%, 19.2% and 7.9%). At 10.7 pF (73.0 um square) the worst errors are 2.4% at tt, 13.6% at ss_cold and 12.0% at ff_hot, from `signoff run signoff/baures.toml` on the extracted core.
+
 ## Second amplifier
 Node 1 is the slow node and every node is ratio-defined, so each zero follows the pole that it cancels. The unit pair was chosen first (note on the unit pair), and the counts were then set for gain ratios that keep the three zeros well apart: 6 units in stage 1, 3 + 1 on node 2, 1 + 3 on node 3, and 3 + 40 on the output. The node capacitors were solved from the cancellation conditions with the stage fit's gains at tt, code 16, where the output pole comes from the resonator at the code.
 

@@ -29,3 +29,6 @@ The steps come from the CMFB turning on, from the output common-mode collapse be
 
 ## Second amplifier
 With the output tails held until cmfb_en and ramped from NBIASO, the whole circuit settles in 169 ns at tt, 252 ns at ss_cold and 160 ns at ff_hot (`signoff run`, schematic). The release edge still sets the figure at ss_cold. The block alone settles in 75 to 87 ns at the four crossings run outside CI (`make crossings`).
+
+## Drawn blocks
+With the core, the bias and the CMFB simulated as their extracted layouts (`signoff run signoff/baures.toml`), the tail copy settles 251 ns after bias_en at tt, 251 ns at ss_cold and 159 ns at ff_hot. The figure at tt rose from 169 ns, and is again set by the dip at release.
