@@ -57,8 +57,8 @@ DRAWN      := baures_core baures_cmfb baures_bias
 layout: $(patsubst %,$(LAYOUT)/%.gds,$(DRAWN))
 
 # The device generators write their cells into the working folder, which the
-# drawn cells share.
-# A script adds to a cell that it finds saved, so its own cells go first.
+# drawn cells share. A script paints over a cell that it finds saved, so its
+# own cells are removed first.
 $(LAYOUT)/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(LAYOUT)
 	rm -f $(LAYOUT)/$*.mag $(LAYOUT)/$*_*.mag

@@ -155,18 +155,18 @@ proc array_draw {x0 y0} {
         }
 
         # row buses to the trunks
-        bus_to_trunk left  $dp [expr {$y + $::track(p)}] $xr
-        bus_to_trunk right $dn [expr {$y + $::track(n)}] $x0
+        to_trunk left  $dp [expr {$y + $::track(p)}] $xr
+        to_trunk right $dn [expr {$y + $::track(n)}] $x0
         set g 0
         foreach {gp gn} $gates {
-            bus_to_trunk left  $gp [expr {$y + $::track(g$g)}] $xr
+            to_trunk left  $gp [expr {$y + $::track(g$g)}] $xr
             incr g
-            bus_to_trunk right $gn [expr {$y + $::track(g$g)}] $x0
+            to_trunk right $gn [expr {$y + $::track(g$g)}] $x0
             incr g
         }
         foreach side {left right} {
-            bus_to_trunk $side VSS   [expr {$y + $::track(vss)}] [expr {$side eq "left" ? $xr : $x0}]
-            bus_to_trunk $side $bias [expr {$y + $::track(nbias)}] [expr {$side eq "left" ? $xr : $x0}]
+            to_trunk $side VSS   [expr {$y + $::track(vss)}] [expr {$side eq "left" ? $xr : $x0}]
+            to_trunk $side $bias [expr {$y + $::track(nbias)}] [expr {$side eq "left" ? $xr : $x0}]
         }
         set y [expr {$y + $::unit_h}]
     }
@@ -722,7 +722,6 @@ proc trunk_place {x_left x_right} {
             set ::trunk($side,$net) [expr {$edge + $sign * $w / 2.0}]
             set edge [expr {$edge + $sign * ($w + $::trunk_gap)}]
         }
-        set ::trunk_inner($side) $edge
     }
 }
 
@@ -743,7 +742,6 @@ proc to_trunk {side net y x} {
     via2 $tx $y
     lappend ::trunk_use($side,$net) $y
 }
-proc bus_to_trunk {side net y x} { to_trunk $side $net $y $x }
 
 proc side_of {net} {
     if {[string match {*P} $net]} { return left }
@@ -828,9 +826,7 @@ proc port_on_trunk {net} {
             lassign $::trunk_span($side,$net) y1 y2
             set x [trunk_x $side $net]
             set w [expr {[trunk_width $net] / 2.0}]
-            box [expr {$x - $w}]um [expr {$y2 - 1.0}]um [expr {$x + $w}]um ${y2}um
-            label $net c metal3
-            port make
+            pin $net metal3 [expr {$x - $w}] [expr {$y2 - 1.0}] [expr {$x + $w}] $y2
             return
         }
     }
