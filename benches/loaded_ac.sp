@@ -30,5 +30,10 @@ let gain_db = db(gain)
 let gain_deg = 180 / pi * cph(gain)
 meas ac gain_10m_db find gain_db at=10e6
 meas ac phase_10m_deg find gain_deg at=10e6
+
+* curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loaded_ac.dat gain_db gain_deg
 .endc
 .end

@@ -16,11 +16,13 @@ xdut      vdd 0 inp inn sump sumn outp outn code4 code3 code2 code1 code0
 
 .save v(pd) v(ready) v(outp) v(outn) v(xdut.xana.bp) v(xdut.xana.bn)
 .save v(xdut.vboost) i(vdd) v(half) v(vref) v(xdut.bias_en)
+.save v(xdut.cmfb_en) v(xdut.release)
 
 .options reltol=1e-4
 .control
 set num_threads=1
 tran 0.1n 2.2u
+set wake_run = $curplot
 
 * ready time and output common mode at ready
 meas tran t_pd when v(pd) = v(half) fall=1
@@ -61,4 +63,20 @@ echo "gain_10m_db = $&gain_10m_db"
 echo "out_amplitude_mv = $&out_mv"
 let b_uv = 2e6 * sqrt(b_sin^2 + b_cos^2) / mean(window)
 echo "b_amplitude_uv = $&b_uv"
+
+* curves for the datasheet, on a 2 ns grid
+setplot new
+compose time start=0 stop=2.2u step=2n
+setscale time
+let pd = interpolate({$wake_run}.v(pd))
+let bias_en = interpolate({$wake_run}.v(xdut.bias_en))
+let cmfb_en = interpolate({$wake_run}.v(xdut.cmfb_en))
+let release = interpolate({$wake_run}.v(xdut.release))
+let ready = interpolate({$wake_run}.v(ready))
+let common = interpolate({$wake_run}.common)
+let reference = interpolate({$wake_run}.v(vref))
+let out = interpolate({$wake_run}.out)
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.dat pd bias_en cmfb_en release ready common reference out
 .endc
