@@ -118,3 +118,57 @@ crossings: all
 
 tune_parasitic: all
 	tclsh scripts/crossings.tcl tune_parasitic
+
+# ------------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: plots
+
+PLOTDATA := $(BUILD)/plots
+SIMDEPS  := $(NETLISTS) $(MERGED) $(SEQ)/baures_seq.spice signoff/baures.toml \
+            $(wildcard spice/*.spice benches/lib/*.sp)
+comma    := ,
+space    := $(subst ,, )
+
+plots: doc/baures_core_layout.png doc/baures_loaded_gain.png \
+       doc/baures_loop_gain.png doc/baures_wakeup.png
+
+# corners and curve files of each bench
+PLOT_CORNERS_loaded_ac := tt ss_cold ff_hot
+PLOT_CORNERS_loop      := tt ss_cold ff_hot
+PLOT_CORNERS_wakeup    := tt
+PLOT_CURVES_loaded_ac  := loaded_ac
+PLOT_CURVES_loop       := loop_c16
+PLOT_CURVES_wakeup     := wakeup
+
+# The printed figures become gnuplot assignments (gain_10m_db_tt = 34.7). A
+# failed measure prints none, which gnuplot refuses as an unknown name.
+FIGURES := awk '/^[a-z0-9_]+ [a-z0-9_]+: / { corner = $$2; sub(/:$$/, "", corner); \
+    for (i = 3; i <= NF; i++) { split($$i, pair, "="); sub(/,$$/, "", pair[2]); \
+    print pair[1] "_" corner " = " pair[2] } }'
+
+# The next signoff sim of a bench empties its run folder, so the curves are
+# copied out at once.
+$(PLOTDATA)/%.log: benches/%.sp $(SIMDEPS)
+	@mkdir -p $(@D)
+	signoff sim signoff/baures.toml $* -j 2 \
+	    --corner $(subst $(space),$(comma),$(PLOT_CORNERS_$*)) > $@.part 2>&1 || { cat $@.part; exit 1; }
+	for corner in $(PLOT_CORNERS_$*); do \
+	    cp $(BUILD)/signoff/baures.sim.$*/spec/$*/$$corner/$(PLOT_CURVES_$*).dat \
+	       $(PLOTDATA)/$(PLOT_CURVES_$*)_$$corner.dat || exit 1; \
+	done
+	$(FIGURES) $@.part > $(PLOTDATA)/$*_figures.gp
+	mv $@.part $@
+
+$(PLOTDATA)/loop_margins.gp: $(PLOTDATA)/loop.log scripts/loop_margins.tcl
+	tclsh scripts/loop_margins.tcl \
+	    $(foreach corner,$(PLOT_CORNERS_loop),$(corner)=$(PLOTDATA)/loop_c16_$(corner).dat) > $@.part
+	mv $@.part $@
+
+doc/baures_%.png: doc/plots/%.gp
+	gnuplot -e "data='$(PLOTDATA)'; output='$@'" $<
+
+doc/baures_loaded_gain.png: $(PLOTDATA)/loaded_ac.log
+doc/baures_loop_gain.png:   $(PLOTDATA)/loop_margins.gp
+doc/baures_wakeup.png:      $(PLOTDATA)/wakeup.log
