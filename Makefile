@@ -118,3 +118,12 @@ crossings: all
 
 tune_parasitic: all
 	tclsh scripts/crossings.tcl tune_parasitic
+
+# ------------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow, outside CI's all
+# ------------------------------------------------------------------------------
+
+.PHONY: seq_flow
+
+seq_flow:
+	tclsh scripts/seq_flow.tcl
