@@ -172,3 +172,12 @@ doc/baures_%.png: doc/plots/%.gp
 doc/baures_loaded_gain.png: $(PLOTDATA)/loaded_ac.log
 doc/baures_loop_gain.png:   $(PLOTDATA)/loop_margins.gp
 doc/baures_wakeup.png:      $(PLOTDATA)/wakeup.log
+
+# ------------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow, outside CI's all
+# ------------------------------------------------------------------------------
+
+.PHONY: seq_flow
+
+seq_flow:
+	tclsh scripts/seq_flow.tcl
