@@ -118,3 +118,12 @@ crossings: all
 
 tune_parasitic: all
 	tclsh scripts/crossings.tcl tune_parasitic
+
+# ------------------------------------------------------------------------------
+# Model against transistors over the 32 codes, outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: model_sweep
+
+model_sweep: all
+	tclsh scripts/model_sweep.tcl

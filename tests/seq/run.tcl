@@ -7,8 +7,14 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 set pdk  [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set kit  $pdk/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-set bench  $root/tests/seq/baures_seq_tb.sv
 set models [list $kit/primitives.v $kit/sky130_fd_sc_hd.v]
+
+# The logic bench checks the sequencer alone, the macro bench the wake-up of
+# the real-number model around it.
+set benches [dict create \
+    logic [list baures_seq_tb   [list $root/tests/seq/baures_seq_tb.sv]] \
+    macro [list baures_macro_tb [list $root/model/baures_model.sv $root/model/baures_macro.sv \
+                                      $root/tests/seq/baures_macro_tb.sv]]]
 set views  [dict create \
     rtl  $root/rtl/baures_seq.sv \
     gate $root/build/seq/baures_seq.v]
@@ -101,7 +107,9 @@ switch -- $view {
 foreach tool {iverilog vvp} {
     if {[auto_execok $tool] eq {}} { fail "$tool not found" }
 }
-foreach path [list $bench {*}$models] {
+set sources $models
+dict for {name bench} $benches { lappend sources {*}[lindex $bench 1] }
+foreach path $sources {
     if {![file readable $path]} { fail "missing $path" }
 }
 
@@ -114,17 +122,21 @@ foreach name $chosen {
     set design [dict get $views $name]
     if {![file readable $design]} { fail "missing $design" }
 
-    set image $work/$name.vvp
-    file delete $image
-    run $work/$name.compile.log iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 \
-        -s baures_seq_tb -o $image {*}$models $design $bench
-    if {![file exists $image]} { fail "no image from iverilog, see $work/$name.compile.log" }
+    dict for {kind bench} $benches {
+        lassign $bench top files
+        set run $name.$kind
+        set image $work/$run.vvp
+        file delete $image
+        run $work/$run.compile.log iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 \
+            -s $top -o $image {*}$models $design {*}$files
+        if {![file exists $image]} { fail "no image from iverilog, see $work/$run.compile.log" }
 
-    set output [run $work/$name.log vvp -n $image]
-    lassign [parse $output] failures unknowns
-    puts stderr "$name: failures $failures, unknown outputs $unknowns"
-    incr total_failures $failures
-    incr total_unknowns $unknowns
+        set output [run $work/$run.log vvp -n $image]
+        lassign [parse $output] failures unknowns
+        puts stderr "$name, $kind bench: failures $failures, unknown outputs $unknowns"
+        incr total_failures $failures
+        incr total_unknowns $unknowns
+    }
 }
 
 report $total_failures $total_unknowns
