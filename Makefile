@@ -131,8 +131,9 @@ SIMDEPS  := $(NETLISTS) $(MERGED) $(SEQ)/baures_seq.spice signoff/baures.toml \
 comma    := ,
 space    := $(subst ,, )
 
+# The plot of f0 against code comes with the model sweep's table.
 plots: doc/baures_core_layout.png doc/baures_loaded_gain.png \
-       doc/baures_loop_gain.png doc/baures_wakeup.png
+       doc/baures_loop_gain.png doc/baures_wakeup.png model_sweep
 
 # corners and curve files of each bench
 PLOT_CORNERS_loaded_ac := tt ss_cold ff_hot
@@ -181,3 +182,12 @@ doc/baures_wakeup.png:      $(PLOTDATA)/wakeup.log
 
 seq_flow:
 	tclsh scripts/seq_flow.tcl
+
+# ------------------------------------------------------------------------------
+# Model against transistors over the 32 codes, outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: model_sweep
+
+model_sweep: all
+	tclsh scripts/model_sweep.tcl
