@@ -498,8 +498,15 @@ proc model::write_file {path text} {
     close $handle
 }
 
+# ngspice runs in the deck's folder, where any wrdata of the deck lands
 proc model::ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    set deck [file normalize $deck]
+    set log  [file normalize $log]
+    set here [pwd]
+    cd [file dirname $deck]
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {$status} {
         error "ngspice failed on [file tail $deck]: $message (see $log)"
     }
     return [slurp $log]

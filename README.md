@@ -1,8 +1,8 @@
 # Baures
 
-Baures is a SKY130 hard macro that forms the first resonator of a continuous-time bandpass sigma-delta modulator. It is centred at 10 MHz for a 40 MHz sampling clock and runs from 1.8 V (1.71 to 1.89 V, -40 to 85 C). The resonator is a fully differential Deliyannis-Friend single-amplifier biquad around a four-stage amplifier with nested feed-forward compensation. A 5-bit binary MIM bank tunes its centre frequency, a continuous-time CMFB holds the output common mode, a constant-gm block biases every stage, and a SystemVerilog sequencer brings the macro out of power-down.
+Baures is a SKY130 hard macro that forms the first resonator of a continuous-time bandpass sigma-delta modulator. It is centred at 10 MHz for a 40 MHz sampling clock and runs from 1.8 V (1.71 to 1.89 V, -40 to 85 C). The resonator is a fully differential Deliyannis-Friend single-amplifier biquad around a four-stage amplifier with nested feed-forward compensation. A 5-bit binary MIM bank tunes its centre frequency, a continuous-time CMFB holds the output common mode, a constant-gm block biases every stage, and a SystemVerilog sequencer brings the macro out of power-down. A real-number SystemVerilog model, whose parameters come from block simulations at each corner, stands in for the analog part in long runs and around the sequencer.
 
-## 1. Design
+## 1. Block diagram
 
 The block diagram below shows one half of the resonator and the blocks around it. The other half is its mirror image, and Rq of each half returns to the opposite output.
 
@@ -17,7 +17,7 @@ The block diagram below shows one half of the resonator and the blocks around it
   sequencer (CLK gated by PD) --> bias_en, cmfb_en, release, READY
 ```
 
-The blocks are listed in the following table. Leaf cells are xschem schematics, and the levels above them are SPICE subcircuits. The core, the bias and the CMFB are also drawn, each by a Magic Tcl script (section 5).
+The blocks are listed in the following table. Leaf cells are xschem schematics, and the levels above them are SPICE subcircuits. The core, the bias and the CMFB are also drawn, each by a Magic Tcl script (section 10).
 
 | Block | Source | Function |
 |---|---|---|
@@ -35,12 +35,54 @@ The blocks are listed in the following table. Leaf cells are xschem schematics, 
 | `baures_resonator` | `spice/baures_resonator.spice` | Network, the four banks, their level shifters and keepers |
 | `baures_analog` | `spice/baures_analog.spice` | Resonator with amplifier, bias, clamp and the keepers' reference |
 | `baures` | `spice/baures.spice` | Top level |
+| `baures_model` | `model/baures_model.sv` | Real-number model of the analog part (section 9) |
+| `baures_macro` | `model/baures_macro.sv` | The model with the sequencer, for the sequencer's testbench |
 
 The amplifier's main path has 6, 3, 1 and 3 units in its four stages, and its feed-forward paths have 1, 3 and 40 units. Node 1 is the slow node (4.0 MHz at tt), and each feed-forward zero sits on the pole of the node that its path drives: every inner node is a res_high_po load and a MIM capacitor, and every gain is a unit gm, tied to 1/R by the constant-gm bias, times a load. Feed-forward 3 drives the outputs through nfet cascodes, so the network sets the output's conductance, and the loop crosses unity near 1 GHz. Stage 4 and feed-forward 3 take their tail bias from NBIASO, which the CMFB releases at cmfb_en and ramps over about 200 ns, so the output common mode holds through the wake-up.
 
 Every node of the network sits at 0.6 VDD, where no thin-oxide switch turns on, so the bank switches and the clamp are nfet_g5v0d10v5 devices on the boost rail. The bank keepers are thin-oxide devices with their gates at VDD. They sit in weak inversion at KVCM, a divider of their own, which holds an off bit at the common mode at DC and lets it float at 10 MHz.
 
-## 2. Ports
+## 2. Results
+
+The table gives each row of the specification, and the project's own rows, with the figure of each corner. Every transistor figure comes from one run of `signoff run signoff/baures.toml` on this revision, in which the core, the bias and the CMFB are simulated as their extracted layouts (Magic, capacitance only, parallel fingers merged) and every other block as its schematic, with junction areas and estimated wire loads. These are marked "extracted" below. The core's own row comes from `signoff run signoff/core.toml` on the same extractions. Model figures come from the model bench of the same run, the sequencer's from Icarus, and the flow's from the sequencer routed by OpenROAD. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, resistors and capacitors high) and ff_hot (85 C, 1.89 V, resistors and capacitors low).
+
+| Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| Loaded amplifier gain at 10 MHz | >= 30 dB | 34.7 | 33.2 | 35.7 | extracted | `loaded_ac` |
+| Core gain at 10 MHz with its bias and CMFB (`signoff/core.toml`) | >= 30 dB | 34.8 | 32.9 | 36.0 | extracted | `core_gain` |
+| Loop phase margin, codes 0, 16, 31 | >= 45 deg | 58.9 | 65.8 | 56.1 | extracted | `loop` |
+| Loop gain margin, codes 0, 16, 31 | >= 6 dB | 18.9 | 18.5 | 19.2 | extracted | `loop` |
+| CMFB loop phase margin | >= 45 deg | 100.3 | 103.7 | 97.5 | extracted | `cmfb_loop` |
+| Centre-frequency error at the best code | <= 1 % | 0.22 | 0.27 | 0.51 | extracted | `tune` |
+| Tuning range | >= 50 % | 60.4 | 62.3 | 58.6 | extracted | `tune` |
+| Centre-frequency sigma/mean, code 16, 30 samples | <= 0.01 | 0.0027 | | | extracted | `f0_spread` |
+| Output common-mode error at READY, codes 0, 16, 31 | <= 10 mV | 4.5 | 3.6 | 0.7 | extracted | `wakeup`, `wakeup_c0`, `wakeup_c31` |
+| READY after PD falls | <= 500 ns | 450.4 | 450.7 | 450.3 | extracted | `wakeup` |
+| Whole circuit, gain at 10 MHz in transient, codes 0, 16, 31 | >= 30 dB | 34.5 | 32.8 | 35.5 | extracted | `wakeup`, `wakeup_c0`, `wakeup_c31` |
+| Active supply current | <= 8 mA | 6.26 | | | extracted | `wakeup` |
+| Power-down supply current | <= 5 uA | | | 0.64 | extracted | `powerdown` |
+| Bias settling, judged on a tail copy | <= 500 ns | 251 | 251 | 159 | extracted | `bias_start` |
+| Model against transistors, loaded gain at 10 MHz | <= 1 dB | 0.11 | 0.04 | 0.19 | model and extracted | `model` |
+| Sequencer bench failures, unknown outputs (RTL and mapped netlist, alone and around the model) | 0, 0 | 0, 0 | | | Icarus | `seq_bench` |
+| Sequencer routed, violations | 0 | 0 | | | OpenROAD, routed | `seq_flow` |
+| Sequencer worst setup slack, slow and fast, 5% derate | >= 0 ns | 17.24 | | | OpenROAD, routed | `seq_flow` |
+| Sequencer worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.22 | | | OpenROAD, routed | `seq_flow` |
+| Loop encirclements of -1 (project row) | 0 | 0 | 0 | 0 | extracted | `loop` |
+| Lowest boost rail after READY, codes 0, 16, 31 (project row) | >= 3.2 V | 3.52 | 3.35 | 3.68 | extracted | `wakeup`, `wakeup_c0`, `wakeup_c31` |
+| Worst feed-forward zero error, codes 0, 16, 31 (project row) | <= 20 % | 2.4 | 13.6 | 12.0 | extracted | `stages` |
+| Output common-mode excursion, bias_en to READY, codes 0, 16, 31 (project row) | <= 100 mV | 76.7 | 59.7 | 96.2 | extracted | `wakeup`, `wakeup_c0`, `wakeup_c31` |
+| Settled output common-mode error, code 16, worst of 30 samples (project row) | <= 10 mV | 7.7 | | | extracted | `cm_spread` |
+| Model's own loaded gain at 10 MHz, code 16 (project row) | >= 30 dB | 34.6 | 33.2 | 35.5 | model | `model` |
+| Noise at 10 MHz (stretch, .noise estimate) | <= 6 nV/rtHz | 5.77 | 5.56 | 5.75 | extracted | `noise` |
+| Input offset sigma, 30 samples (stretch) | <= 3 mV | 0.94 | | | extracted | `offset` |
+
+The run ended with SIGNOFF PASS. The sequencer's rows are judged once, because logic simulation has no transistor corner and the flow times its own slow and fast corners, so their figures stand in the tt column.
+
+Where a row lists several codes, each corner's figure is the worst of them. The project adds rows of its own to the specification's. A loop with a right-half-plane pair can keep every unity crossing far from it, so the loop bench also counts the encirclements of -1. The bank switches were sized for a boost rail of 1.9 VDD at the slow corner, so the whole circuit's boost rail is held above 3.2 V. The zero-error row holds each feed-forward zero to the pole that it should cancel, with the output on the real network at the code. The DAC and the next resonator see the output common mode from bias_en on, so it is held within 100 mV of VCM through the wake-up, and its settled value is held within 10 mV of 0.6 VDD in every mismatch sample. The model's own loaded gain is held to the specification's 30 dB, because the agreement row alone cannot see a slip in a block that the model is built from. signoff prints the offset row as met on the schematic, although its deck runs the same extracted netlists as the others.
+
+Every row of the specification is built. `signoff/pending`, which CI prints, holds only the two corner crossings, run outside CI, where the centre-frequency error is missed (section 11).
+
+## 3. Ports
 
 The macro's ports are listed below.
 
@@ -55,57 +97,86 @@ The macro's ports are listed below.
 | CLK | input | 40 MHz |
 | READY | output | high when the outputs are released and settled |
 
-## 3. Operation
+## 4. Operation
 
-While PD is high the sequencer is held in reset, the clock gate is closed, the bias is off, the output loads and the output tails are off, and the clamp gate is low. After PD falls the sequencer counts edges of CLK, including its two-stage synchroniser, as given below.
+While PD is high the sequencer is held in reset, the clock gate is closed, the bias is off, the output loads and the output tails are off, and the clamp gate is low. After PD falls the sequencer counts edges of CLK, including its two-stage synchroniser, and enables the bias, then the CMFB, then releases the outputs and raises READY (section 5). At cmfb_en the output tails ramp up over about 200 ns while the CMFB moves the load gates with them, so the output common mode stays within 100 mV of VCM from bias_en to READY. PD returns every output to zero at once from any state.
 
-| Event | Clock edge after PD falls | Time |
+The code pins select the bank through the level shifters, so a new code takes effect at once. The best code for 10 MHz differs by corner (code 12 at tt, 0 at ss_cold and 30 at ff_hot in the trim search of bench `tune`). The centre frequency at each code and corner is plotted in section 8.
+
+## 5. Wake-up timing
+
+The sequencer's events are counted in rising edges of CLK after PD falls, as given below.
+
+| Event | Clock edge after PD falls | Time at 40 MHz |
 |---|---|---|
 | bias_en | 2 | 50 ns |
 | cmfb_en | 6 | 150 ns |
 | release | 12 | 300 ns |
 | READY | 18 | 450 ns |
 
-At cmfb_en the output tails ramp up over about 200 ns while the CMFB moves the load gates with them, so the output common mode stays within 100 mV of VCM from bias_en to READY. PD returns every output to zero at once from any state. The code pins are static and select the bank through the level shifters, so a new code is taken at once. The best code for 10 MHz differs by corner (code 12 at tt, 0 at ss_cold and 30 at ff_hot in the trim search below).
+The figure below shows the whole circuit waking from power-down at tt and code 16 (`make plots`, from `signoff sim signoff/baures.toml wakeup --corner tt`, extracted), with the sequencer's enables, the output common mode against 0.6 VDD and the differential output. READY rises 450.4 ns after PD falls, when the output common mode is 4.4 mV from its target, and its largest excursion before READY is 75.1 mV. The 10 MHz tone that starts at 700 ns gives a gain of 34.7 dB from node B to the output.
 
-## 4. Results
+![Wake-up of the whole circuit at tt](doc/baures_wakeup.png)
 
-The table gives each row of the specification with the figure of each corner. Every figure comes from one run of `signoff run signoff/baures.toml` on this revision, in which the core, the bias and the CMFB are simulated as their extracted layouts (Magic, capacitance only, parallel fingers merged) and every other block as its schematic, with junction areas and estimated wire loads. The core's own row comes from `signoff run signoff/core.toml`, on the same extractions. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, resistors and capacitors high) and ff_hot (85 C, 1.89 V, resistors and capacitors low).
+The common mode rings during the output-tail ramp after cmfb_en and at release, and is settled before READY.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Loaded amplifier gain at 10 MHz | >= 30 dB | 34.7 | 33.2 | 35.7 | `loaded_ac` |
-| Core gain at 10 MHz with its bias and CMFB (`signoff/core.toml`) | >= 30 dB | 34.8 | 32.9 | 36.0 | `core_gain` |
-| Loop phase margin, codes 0, 16, 31 | >= 45 deg | 58.9 | 65.8 | 56.1 | `loop` |
-| Loop gain margin, codes 0, 16, 31 | >= 6 dB | 18.9 | 18.5 | 19.2 | `loop` |
-| CMFB loop phase margin | >= 45 deg | 100.3 | 103.7 | 97.5 | `cmfb_loop` |
-| Centre-frequency error at the best code | <= 1 % | 0.22 | 0.27 | 0.51 | `tune` |
-| Tuning range | >= 50 % | 60.4 | 62.3 | 58.6 | `tune` |
-| Centre-frequency sigma/mean, code 16, 30 samples | <= 0.01 | 0.0027 | | | `f0_spread` |
-| Output common-mode error at READY, codes 0, 16, 31 | <= 10 mV | 4.5 | 3.6 | 0.7 | `wakeup`, `wakeup_c0`, `wakeup_c31` |
-| READY after PD falls | <= 500 ns | 450.4 | 450.7 | 450.3 | `wakeup` |
-| Whole circuit, gain at 10 MHz in transient, codes 0, 16, 31 | >= 30 dB | 34.5 | 32.8 | 35.5 | `wakeup`, `wakeup_c0`, `wakeup_c31` |
-| Active supply current | <= 8 mA | 6.26 | | | `wakeup` |
-| Power-down supply current | <= 5 uA | | | 0.64 | `powerdown` |
-| Bias settling, judged on a tail copy | <= 500 ns | 251 | 251 | 159 | `bias_start` |
-| Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | | `seq_bench` |
-| Loop encirclements of -1 (project row) | 0 | 0 | 0 | 0 | `loop` |
-| Lowest boost rail after READY, codes 0, 16, 31 (project row) | >= 3.2 V | 3.52 | 3.35 | 3.68 | `wakeup`, `wakeup_c0`, `wakeup_c31` |
-| Worst feed-forward zero error, codes 0, 16, 31 (project row) | <= 20 % | 2.4 | 13.6 | 12.0 | `stages` |
-| Output common-mode excursion, bias_en to READY, codes 0, 16, 31 (project row) | <= 100 mV | 76.7 | 59.7 | 96.2 | `wakeup`, `wakeup_c0`, `wakeup_c31` |
-| Settled output common-mode error, code 16, worst of 30 samples (project row) | <= 10 mV | 7.7 | | | `cm_spread` |
-| Noise at 10 MHz (stretch, .noise estimate) | <= 6 nV/rtHz | 5.77 | 5.56 | 5.75 | `noise` |
-| Input offset sigma, 30 samples (stretch) | <= 3 mV | 0.94 | | | `offset` |
+## 6. Application conditions
 
-Where a row lists several codes, each corner's figure is the worst of them. The project adds rows of its own to the specification's. A loop with a right-half-plane pair can keep every unity crossing far from it, so the loop bench also counts the encirclements of -1. The bank switches were sized for a boost rail of 1.9 VDD at the slow corner, so the whole circuit's boost rail is held above 3.2 V. The zero-error row holds each feed-forward zero to the pole that it should cancel, with the output on the real network at the code. The DAC and the next resonator see the output common mode from bias_en on, so it is held within 100 mV of VCM through the wake-up, and its settled value is held within 10 mV of 0.6 VDD in every mismatch sample. signoff prints the offset row as met on the schematic, although its deck runs the same extracted netlists as the others.
+The macro meets the rows of section 2 under the following conditions:
 
-The model row and the three rows of the sequencer's flow are not measured yet. These stand in `signoff/pending`, with every part of the specification that is not built yet: the real-number model and the planted model fault. The list also records the two crossings, run outside CI, where the centre-frequency error is missed.
+- PD is high while VDD ramps. The sequencer's flops come up in any state, and only PD clears them.
+- CODE4 to CODE0 are static while the modulator runs.
+- CLK runs at 40 MHz whenever PD is low. It clocks the sequencer and, through the clock gate, the charge pump of the bank switches and the clamp, so the boost rail is only held while it runs.
+- SUMP and SUMN carry the modulator's DAC resistors (10 kOhm each in the benches), and OUTP and OUTN drive the second resonator's input resistors (10 kOhm each), all returning to a reference at 0.6 VDD.
+- INP and INN are driven at a common mode of 0.6 VDD. The benches drive them from 50 Ohm.
 
-The stage fit of `stages` at tt and code 16 gives p1 = 3.8 MHz, p2 = 79.2 MHz, p3 = 43.4 MHz and an output pole of 18.4 MHz, with zeros at 78.9, 44.3 and 18.5 MHz. The node capacitors are sized on the extracted core (note on the core array layout and review finding 29). The inner zeros stay within 4% of their poles at every corner. The output zero moves with 1/RC while the output pole is set by the tuned network, so it misses by up to 13.6% at ss_cold (note on feed-forward zero cancellation). The zero errors at codes 0, 16 and 31 are 2.4, 2.1 and 2.2% at tt, 13.6, 13.0 and 12.2% at ss_cold, and 3.4, 8.9 and 12.0% at ff_hot.
+## 7. Figures outside the rows
 
-The output common-mode excursion keeps 3.8 mV of margin at ff_hot and code 31. The drawn CMFB first rang through the wake-up because of coupling from CMG into its sense node, which the layout now shields (note on CMFB sense coupling). Bias settling on the tail copy is 251 ns at tt and at ss_cold on the extracted bias, against 169 and 252 ns on its schematic.
+The following figures are characterised but hold no row, or only a stretch row. They come from the same run as section 2, extracted.
 
-## 5. Layout
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| Input-referred noise at 10 MHz, .noise estimate (nV/rtHz) | 5.77 | 5.56 | 5.75 | `noise` |
+| Input offset sigma before trim, 30 samples (mV) | 0.94 | | | `offset` |
+| Feed-forward zero error, code 0 (%) | 2.4 | 13.6 | 3.4 | `stages` |
+| Feed-forward zero error, code 16 (%) | 2.1 | 13.0 | 8.9 | `stages` |
+| Feed-forward zero error, code 31 (%) | 2.2 | 12.2 | 12.0 | `stages` |
+| Active supply current, code 16 (mA) | 6.26 | 4.09 | 9.19 | `wakeup` |
+| Power-down supply current, CLK running (uA) | | | 0.64 | `powerdown` |
+
+The input noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The active current has its row at tt alone. It rises to 9.19 mA at ff_hot, where every tail follows the constant-gm bias. The inner feed-forward zeros stay within 4% of their poles at every corner. The output zero moves with 1/RC while the output pole is set by the tuned network, so it misses by up to 13.6% at ss_cold (note on feed-forward zero cancellation). The stage fit of `stages` at tt and code 16 gives p1 = 3.8 MHz, p2 = 79.2 MHz, p3 = 43.4 MHz and an output pole of 18.4 MHz, with zeros at 78.9, 44.3 and 18.5 MHz.
+
+## 8. Typical curves
+
+The figure below gives the amplifier's gain from node B to the output, in place in the loaded resonator at code 16, from 1 to 100 MHz at the three corners (`make plots`, from `signoff sim signoff/baures.toml loaded_ac`, extracted).
+
+![Loaded amplifier gain and phase](doc/baures_loaded_gain.png)
+
+The next figure gives the differential loop gain of the loaded resonator at code 16 and the three corners, from the Tian probe of bench `loop` (`make plots`, extracted), with the margins that `scripts/loop_margins.tcl` measures. The loop last crosses unity between 680 and 905 MHz, with phase margins of 81.6, 80.8 and 76.9 deg and gain margins of 19.2, 18.7 and 19.4 dB at tt, ss_cold and ff_hot. The notch at the centre frequency adds two more unity crossings. At code 0 one of these sets the row's worst phase margin, 56.1 deg at ff_hot, which this plot of code 16 does not show.
+
+![Loop gain of the loaded resonator](doc/baures_loop_gain.png)
+
+The last figure gives the centre frequency against the code at the three corners, from the model and from the transistor trim search (`make model_sweep`, extracted). The model sits 0.3 to 1.3% below the transistors, most at the highest frequencies (section 9). Its table is `doc/model_sweep_table.rst`.
+
+![Centre frequency against code](doc/baures_f0_code.png)
+
+## 9. Real-number model
+
+`model/baures_model.sv` models the analog part in real numbers at a fixed step of 20 ps in Icarus Verilog. Each amplifier node is one pole on its own load, with the stage gains a1 to a4, the feed-forward gains f1 to f3 and the node time constants of the stage fit, so the feed-forward zeros follow from them. The amplifier's output resistance and capacitance and its input admittance at node B complete it. The network has R1, R2 and Rq, the bank's series capacitance and its plate parasitics at each of the 32 codes, the estimated wire loads and the modulator's load resistors. Each node is stepped by the trapezoidal rule, and the loop through feed-forward 3 is solved implicitly. The output common mode follows PD, bias_en, cmfb_en and release through the settling of the bias and of the output tails, and the clamp shorts the outputs until release.
+
+The command bench `model` (`scripts/model.tcl`) runs at each corner the block simulations that give these parameters: the amplifier alone with its CMFB and clamp, for the stage fit from 5 to 20 MHz and its terminal admittances, the network's and the load's resistors, and the bank at every code. It writes the parameters, runs the model with a 10 MHz tone and with a pulse at code 16, and runs the transistor loaded gain of `loaded_ac` in the same command. The results are given below (model bench of the run of section 2).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Model loaded gain at 10 MHz (dB) | 34.62 | 33.17 | 35.54 |
+| Transistor loaded gain at 10 MHz, extracted (dB) | 34.74 | 33.20 | 35.73 |
+| Gain error (dB) | 0.11 | 0.04 | 0.19 |
+| Model centre frequency, code 16 (MHz) | 9.34 | 7.56 | 11.88 |
+| Transistor centre frequency, code 16, trim search (MHz) | 9.39 | 7.59 | 11.98 |
+
+The model's centre frequency is below the transistors' because it holds the input admittance at its 10 MHz value, while the Miller share of stage 1 falls with frequency (note on the model's input admittance). The model's trim search picks the transistors' best code at tt and ss_cold and the neighbouring code at ff_hot. Six codes at ff_hot miss the 1% to which the model sweep table holds the model, and they are recorded there.
+
+## 10. Layout
 
 The amplifier core, its bias and the CMFB are drawn by Magic Tcl scripts in `layout/` from the kit's own device generators, with straight routing on metal 1 to 3 and metal 4 at the MIM plates. `make layout` writes their `.mag` and GDS files into `build/layout/`, and `signoff run signoff/core.toml` checks them (DRC in the KLayout deck and in Magic, LVS with netgen, capacitance extraction). The figure below is the core, drawn by `make doc/baures_core_layout.png` with KLayout from `build/layout/baures_core.gds`.
 
@@ -123,17 +194,34 @@ The cells' sizes and wiring capacitance from the last run of `signoff run signof
 
 The benches simulate these extractions with parallel fingers merged into nf devices (`make extracted`, `scripts/merge_fingers.tcl`), which keeps every capacitor of the extraction and gives the same loaded gain as the unmerged netlist within 0.002 dB at tt.
 
-## 6. Verification
+The sequencer is placed and routed by the kit's stock OpenROAD flow (`scripts/seq_flow.tcl`, bench `seq_flow`) on a 60 x 60 um die at about 23% utilisation, with its timing judged at the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) cell views with a 5% derate. The kit has no cell views at 1.71 or 1.89 V, so the nearest views outside the specification's range are used. Its constraints are `rtl/baures_seq.sdc`.
+
+## 11. Verification
 
 The project's sign-off is `signoff`, a command installed on the machine, which the project needs and does not contain. `signoff run signoff/baures.toml` runs every bench at the three corners, with 30 fixed-seed mismatch samples where a row asks for them, and holds each figure to the specification's row. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the list `signoff/pending`, which CI prints.
 
-The benches are plain ngspice decks in `benches/`. Each small-signal bench first runs the real charge pump and level shifters on a clock for 600 ns and sets its boost rail to the lowest level they hold. The loop gain comes from a differential Tian probe on both outputs. Its margins and its encirclements of -1 are measured by `scripts/loop_margins.tcl`, the trim search by `scripts/tune.tcl` and the stage fit by `scripts/stage_fit.tcl`. The stage fit (bench `stages`) runs the amplifier open loop on the real network and banks at codes 0, 16 and 31, with node B held at the reference, and fits the output at its admittance from 7 to 14 MHz. The whole-circuit wake-up runs at codes 0, 16 and 31 (`wakeup_c0`, `wakeup`, `wakeup_c31`), and `cm_spread` settles the output common mode in 30 fixed-seed mismatch samples. These measurements have their own tests in `tests/`, on inputs with known answers in `tests/cases/`. The finger merge has its own tests as well. `signoff run signoff/core.toml` signs off the drawn core, bias and CMFB (kind analog): DRC, LVS and extraction, and the core's gain at 10 MHz with its bias and CMFB on the resonator's load at 10 MHz (bench `core_gain`). Three planted faults are checked by the sign-off: a wrapping sequencer count (`tests/faults/seq_count_wraps.patch`), which the sequencer bench must catch, a short Q-enhancement resistor (`tests/faults/network_rq_short.patch`), which the loop bench must catch, and a stage-1 unit drawn with its gates crossed (`tests/faults/core_gate_crossed.patch`), which LVS must catch.
+The benches are plain ngspice decks in `benches/`. Each small-signal bench first runs the real charge pump and level shifters on a clock for 600 ns and sets its boost rail to the lowest level they hold. The loop gain comes from a differential Tian probe on both outputs. Its margins and its encirclements of -1 are measured by `scripts/loop_margins.tcl`, the trim search by `scripts/tune.tcl` and the stage fit by `scripts/stage_fit.tcl`. The stage fit (bench `stages`) runs the amplifier open loop on the real network and banks at codes 0, 16 and 31, with node B held at the reference, and fits the output at its admittance from 7 to 14 MHz. The whole-circuit wake-up runs at codes 0, 16 and 31 (`wakeup_c0`, `wakeup`, `wakeup_c31`), and `cm_spread` settles the output common mode in 30 fixed-seed mismatch samples. The command bench `model` compares the model with the transistors (section 9).
 
-## 7. Build and run
+The sequencer's testbench (`tests/seq/run.tcl`, bench `seq_bench`) runs in Icarus on the RTL and on the mapped netlist. Its logic bench checks every event at its counted edge, PD from every state and short PD pulses, and counts any unknown output, so the reset test fails on one. Its macro bench runs the sequencer around the model (`model/baures_macro.sv`) at codes 0, 16 and 31, with PD pulses inside the sequence, and checks READY and the model's output common mode (within 100 mV of 0.6 VDD from bias_en to READY, within 10 mV when READY rises). The flow script prints the routed design's violations (detailed-route DRC, antennas, open supply pins, and slew, capacitance and fanout at both corners) and the worst setup and hold slack of the two corners.
 
-The tools are those of the machine: ngspice, xschem, Magic, Yosys (with read_slang), Icarus Verilog, Tcl and the sky130A PDK under `$PDK_ROOT`, with `signoff`. The Makefile builds the leaf netlists from the schematics, the sequencer's netlist from its RTL, the layouts of the drawn cells and their merged extractions. The layout picture needs KLayout's Python module (`make doc/baures_core_layout.png PYTHON_EXE=...`), and CI does not make it.
+The measurements that the project writes have their own tests in `tests/`, on inputs with known answers in `tests/cases/`. `signoff run signoff/core.toml` signs off the drawn core, bias and CMFB (kind analog): DRC, LVS and extraction, and the core's gain at 10 MHz with its bias and CMFB on the resonator's load at 10 MHz (bench `core_gain`). Four planted faults, each a patch that the sign-off applies to a copy, are checked. They are listed below.
 
-The whole circuit, with the sequencer waking the macro and a 10 MHz tone after READY, runs at the typical corner with:
+| Fault | Slip | Caught by |
+|---|---|---|
+| `seq_count_wraps` | the sequencer's count wraps instead of saturating | `seq_bench` |
+| `network_rq_short` | the Q-enhancement resistors drawn short | `loop_pm` |
+| `bias_resistor_long` | the constant-gm resistor of the bias drawn twice as long, in the schematic and the layout | `model_gain`, the model's own loaded gain |
+| `core_gate_crossed` | one stage-1 unit drawn with its gates crossed | LVS of `signoff/core.toml` |
+
+Two runs are kept outside CI, because they take longer than a CI run allows. `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives that the specification's ranges allow, and writes `doc/crossings_table.rst`. At the two crossings that set the passives against the transistors the centre-frequency error at the best code is 6.08% and 6.25%, a known miss of the plan that stays in `signoff/pending`. `make tune_parasitic` runs the trim search with 50 fF added on nodes A and B and writes `doc/tune_parasitic_table.rst`. `doc/crossings.rst` describes both. `make model_sweep` runs the model over the 32 codes at the three corners and writes `doc/model_sweep_table.rst`.
+
+## 12. Build and run
+
+The tools are those of the machine: ngspice, xschem, Magic, Yosys (with read_slang), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl and the sky130A PDK under `$PDK_ROOT`, with `signoff`. The plots also need gnuplot and KLayout's Python module. On Debian, the packages that the project adds are installed with:
+
+    apt-get install tcl make patch gnuplot-nox
+
+The Makefile builds the leaf netlists from the schematics, the sequencer's netlist from its RTL, the layouts of the drawn cells and their merged extractions. The whole circuit, with the sequencer waking the macro and a 10 MHz tone after READY, runs at the typical corner with:
 
     make sim
 
@@ -141,15 +229,17 @@ The project's tests and the whole sign-off run with:
 
     make check
 
-CI (`.ci/run`) installs what it needs and runs `make check` on a clean clone.
-
-Two runs are kept outside CI, because they are made once a revision and take longer than a CI run allows:
+CI (`.ci/run`) installs what it needs and runs `make check` on a clean clone. The runs below are kept outside CI:
 
     make crossings
     make tune_parasitic
+    make model_sweep
+    make seq_flow
+    make plots PYTHON_EXE=/path/to/python-with-klayout
 
-The first runs each block's shortest bench at the crossings of process, supply, temperature and passives that the specification's ranges allow (`benches/crossings/crossings.toml`), and writes `doc/crossings_table.rst`. The second runs the trim search with 50 fF added on nodes A and B and writes `doc/tune_parasitic_table.rst`. `doc/crossings.rst` describes both and records their misses.
+`make plots` writes every PNG in this document from its bench runs (`doc/plots/*.gp`), and also runs `make model_sweep`. The plots are committed with the `.gp` scripts and the make target that generate them.
 
-## 8. Design notes
+## 13. Design notes
+
 
 Each design failure met so far is written up in `doc/notes/`, with its cause and fix. The review of the plan is kept in `doc/design_review.rst`.
