@@ -162,7 +162,7 @@ The last figure gives the centre frequency against the code at the three corners
 
 ## 9. Real-number model
 
-`model/baures_model.sv` models the analog part in real numbers at a fixed step of 20 ps in Icarus Verilog. Each amplifier node is one pole on its own load, with the stage gains a1 to a4, the feed-forward gains f1 to f3 and the node time constants of the stage fit, so the feed-forward zeros follow from them. The amplifier's output resistance and capacitance and its input admittance at node B complete it. The network has R1, R2 and Rq, the bank's series capacitance and its plate parasitics at each of the 32 codes, the estimated wire loads and the modulator's load resistors. Each node is stepped by the trapezoidal rule, and the loop through feed-forward 3 is solved implicitly. The output common mode follows PD, bias_en, cmfb_en and release through the settling of the bias and of the output tails, and the clamp shorts the outputs until release.
+`model/baures_model.sv` models the analog part in real numbers at a fixed step of 20 ps in Icarus Verilog. Each amplifier node is one pole on its own load, with the stage gains a1 to a4, the feed-forward gains f1 to f3 and the node time constants of the stage fit, so the feed-forward zeros follow from them. The amplifier's output resistance and capacitance and its input admittance at node B complete it. The network has R1, R2 and Rq, the bank's series capacitance and its plate parasitics at each of the 32 codes, the estimated wire loads and the modulator's load resistors. Each node is stepped by the trapezoidal rule, and the loop through feed-forward 3 is solved implicitly. The output common mode follows PD, bias_en, cmfb_en and release through the settling of the bias and of the output tails, and the clamp shorts the outputs until release. Three of its constants are not taken from block simulations but typed in from the transistor wake-up at tt and code 16 (bench `wakeup`): the 35 mV plateau before cmfb_en, the 4.4 mV error at READY and a CMFB loop gain of 25. It leaves out the short bumps of up to about 66 mV near release that the transistors show. The model has no charge pump, so its bank switches are taken as on.
 
 The command bench `model` (`scripts/model.tcl`) runs at each corner the block simulations that give these parameters: the amplifier alone with its CMFB and clamp, for the stage fit from 5 to 20 MHz and its terminal admittances, the network's and the load's resistors, and the bank at every code. It writes the parameters, runs the model with a 10 MHz tone and with a pulse at code 16, and runs the transistor loaded gain of `loaded_ac` in the same command. The results are given below (model bench of the run of section 2).
 
