@@ -166,7 +166,7 @@ proc sweep_model::run {saved} {
 
         set transistor {}
         set tune_log [file join $runs tune $corner tune.log]
-        if {[catch {tune_frequencies $tune_log} transistor]} {
+        if {[catch {tune::read_log $tune_log} transistor]} {
             lappend failures "tune $corner: $transistor"
             set transistor {}
         }
@@ -229,21 +229,6 @@ proc sweep_model::run {saved} {
     foreach line $failures {puts "failed: $line"}
     puts "[llength $misses] misses and [llength $failures] failures in [expr {[clock seconds] - $start}] s"
     if {[llength $failures]} {fail "[llength $failures] runs gave no result"}
-}
-
-# The trim search's centre frequencies, by code
-proc sweep_model::tune_frequencies {path} {
-    if {![file readable $path]} {error "cannot read $path"}
-    set text [model::slurp $path]
-    set frequencies {}
-    for {set code 0} {$code < $model::codes} {incr code} {
-        set found [regexp -all -inline -line "^f0_code_$code = (.*)\$" $text]
-        if {[llength $found] != 2} {error "no single centre frequency for code $code in $path"}
-        set value [string trim [lindex $found 1]]
-        if {![string is double -strict $value] || $value <= 0} {error "code $code: '$value' is not a frequency"}
-        lappend frequencies $value
-    }
-    return $frequencies
 }
 
 proc sweep_model::saved_pulses {corner} {

@@ -89,22 +89,23 @@ proc tune::simulate {{node_cap ""}} {
 # search
 # ------------------------------------------------------------------------------
 
+# Raises an error on a missing, failed or garbled log
 proc tune::read_log {path} {
     variable codes
-    if {![file readable $path]} {fail "cannot read $path"}
+    if {![file readable $path]} {error "cannot read $path"}
     set handle [open $path r]
     set text [read $handle]
     close $handle
 
     foreach line [split $text "\n"] {
-        if {[regexp {^\s*Error} $line] || [regexp {failed!} $line]} {fail "ngspice: [string trim $line]"}
+        if {[regexp {^\s*Error} $line] || [regexp {failed!} $line]} {error "ngspice: [string trim $line]"}
     }
     set frequencies {}
     for {set code 0} {$code < $codes} {incr code} {
         set found [regexp -all -inline -line "^f0_code_$code = (.*)\$" $text]
-        if {[llength $found] != 2} {fail "no single centre frequency for code $code"}
+        if {[llength $found] != 2} {error "no single centre frequency for code $code"}
         set value [string trim [lindex $found 1]]
-        if {![string is double -strict $value] || $value <= 0} {fail "code $code: '$value' is not a frequency"}
+        if {![string is double -strict $value] || $value <= 0} {error "code $code: '$value' is not a frequency"}
         lappend frequencies $value
     }
     return $frequencies
@@ -153,7 +154,8 @@ proc tune::report {arguments} {
     } else {
         fail "usage: tune.tcl \[--node-cap CAP | --log FILE\]"
     }
-    set result [search [read_log $log]]
+    if {[catch {read_log $log} frequencies]} {fail $frequencies}
+    set result [search $frequencies]
     foreach key {best_code monotonic} {puts "$key = [dict get $result $key]"}
     foreach key {f0_best_mhz f0_error_pct range_pct step_max_pct f0_below_mhz f0_above_mhz} {
         puts [format "%s = %.4f" $key [dict get $result $key]]
