@@ -8,6 +8,7 @@ Baures bias start-up
 * on NBIAS, not on NBIAS itself, because the gate voltage reaches its band
 * well before the current does.
 .param code=16
+.param band=0
 .param clock_start=500n
 .include ../spice/baures.spice
 .include lib/macro_bench.sp
@@ -18,7 +19,7 @@ vsp       sp     vref   0
 vsn       sn     vref   0
 
 xdut      vdd 0 inp inn sump sumn outp outn code4 code3 code2 code1 code0
-+         pd clk ready baures
++         band pd clk ready baures
 
 * tail copy
 vtail     dtail  0      0.3

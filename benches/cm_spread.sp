@@ -9,12 +9,13 @@ Baures output common mode under mismatch
 * at 2 VDD, since the switches' on-resistance plays no part at DC.
 .param mc_mm_switch=1
 .param code=16
+.param band=0
 .param input_ac=0
 .include ../spice/baures_analog.spice
 .include lib/resonator_bench.sp
 
 xdut      vdd 0 inp inn sump sumn outp outn outp outn cmg cmg
-+         code0 code1 code2 code3 code4 vboost pd ben cen rel
++         code0 code1 code2 code3 code4 band vboost pd ben cen rel
 +         baures_analog
 
 .save v(outp) v(outn) v(vref)

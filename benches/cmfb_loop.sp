@@ -6,13 +6,14 @@ Baures output common-mode loop gain
 * A Tian probe breaks the loop between the CMFB output and the gates of the
 * output-stage loads.
 .param code=16
+.param band=0
 .param input_ac=0
 .include ../spice/baures_analog.spice
 .include lib/resonator_bench.sp
 .include lib/boost_replica.sp
 
 xdut      vdd 0 inp inn sump sumn outp outn outp outn cmgo cmgi
-+         code0 code1 code2 code3 code4 vboost pd ben cen rel
++         code0 code1 code2 code3 code4 band vboost pd ben cen rel
 +         baures_analog
 
 * probe, CMFB side a, load side l

@@ -5,13 +5,14 @@ Baures centre frequency under mismatch
 
 .param mc_mm_switch=1
 .param code=16
+.param band=0
 .param input_ac=1
 .include ../spice/baures_analog.spice
 .include lib/resonator_bench.sp
 .include lib/boost_replica.sp
 
 xdut      vdd 0 inp inn sump sumn outp outn outp outn cmg cmg
-+         code0 code1 code2 code3 code4 vboost pd ben cen rel
++         code0 code1 code2 code3 code4 band vboost pd ben cen rel
 +         baures_analog
 
 .save v(outp) v(outn) v(rboost)

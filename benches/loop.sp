@@ -1,19 +1,20 @@
 Baures loaded resonator loop gain
 * ------------------------------------------------------------------------------
-* loop.sp   differential loop gain at codes 0, 16 and 31
+* loop.sp   differential loop gain at the three settings of band and code
 * ------------------------------------------------------------------------------
 
 * A Tian probe on each output breaks the loop between the amplifier and
 * everything it drives. The two sides are driven in antiphase, so the
 * half-differences give the differential-mode loop gain.
 .param code=16
+.param band=0
 .param input_ac=0
 .include ../spice/baures_analog.spice
 .include lib/resonator_bench.sp
 .include lib/boost_replica.sp
 
 xdut      vdd 0 inp inn sump sumn outp outn aoutp aoutn cmg cmg
-+         code0 code1 code2 code3 code4 vboost pd ben cen rel
++         code0 code1 code2 code3 code4 band vboost pd ben cen rel
 +         baures_analog
 
 * probes, amplifier side a, load side l
@@ -33,8 +34,14 @@ tran 0.2n 600n
 meas tran vboost_v min v(rboost) from=450n to=600n
 set boost = $&vboost_v
 
+* settings (BAND low, code 0), (BAND low, code 16) and (BAND high, code 31)
 foreach code 0 16 31
+  set band = 0
+  if $code = 31
+    set band = 1
+  end
   alterparam code = $code
+  alterparam band = $band
   reset
   alter vbst dc = $boost
 
@@ -59,7 +66,7 @@ foreach code 0 16 31
   let vx1 = {$voltage_run}.vx1
   let ix1 = {$voltage_run}.ix1
   let t = -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
-  wrdata loop_c{$code}.dat t
+  wrdata loop_b{$band}c{$code}.dat t
 end
 .endc
 .end

@@ -4,6 +4,7 @@ Baures power-down current
 * ------------------------------------------------------------------------------
 
 .param code=16
+.param band=0
 .param clock_start=0
 .include ../spice/baures.spice
 .include lib/macro_bench.sp
@@ -14,7 +15,7 @@ vsp       sp     vref   0
 vsn       sn     vref   0
 
 xdut      vdd 0 inp inn sump sumn outp outn code4 code3 code2 code1 code0
-+         pd clk ready baures
++         band pd clk ready baures
 
 .save v(outp) v(outn) v(ready) i(vdd)
 

@@ -7,9 +7,10 @@ Baures amplifier stage poles and feed-forward zeros in place
 * resonator at the code, with node B held at the reference as the loop holds
 * it, so the output sees the network's own admittance. One AC run drives the
 * input, then one run drives a differential current into each stage node in
-* turn, with the next node's response recorded too. The run repeats at codes
-* 0, 16 and 31.
+* turn, with the next node's response recorded too. The run repeats at (BAND
+* low, code 0), (BAND low, code 16) and (BAND high, code 31).
 .param code=16
+.param band=0
 .param input_ac=0
 .include ../spice/baures_analog.spice
 .include lib/resonator_bench.sp
@@ -29,7 +30,7 @@ vclamp    clamp  0      0
 * resonator with node B at the reference and its input quiet
 xkeep     vdd 0 pd kvcm                            baures_keep
 xres      vdd 0 inp inn sump sumn vref vref outp outn kvcm
-+         code0 code1 code2 code3 code4 vboost     baures_resonator
++         code0 code1 code2 code3 code4 band vboost     baures_resonator
 
 * estimated wire loads of the bias lines
 cwnb      nbias  0      150f
@@ -58,8 +59,14 @@ tran 0.2n 600n
 meas tran vboost_v min v(rboost) from=450n to=600n
 set boost = $&vboost_v
 
+* settings (BAND low, code 0), (BAND low, code 16) and (BAND high, code 31)
 foreach code 0 16 31
+  set band = 0
+  if $code = 31
+    set band = 1
+  end
   alterparam code = $code
+  alterparam band = $band
   reset
   alter vbst dc = $boost
 
@@ -118,7 +125,7 @@ foreach code 0 16 31
   let t1 = {$run1}.t
   let t2 = {$run2}.t
   let t3 = {$run3}.t
-  wrdata stages_c{$code}.dat vin v1 v2 v3 vout z1 z2 z3 z4 t1 t2 t3
+  wrdata stages_b{$band}c{$code}.dat vin v1 v2 v3 vout z1 z2 z3 z4 t1 t2 t3
 end
 .endc
 .end

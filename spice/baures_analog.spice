@@ -8,7 +8,7 @@
 * AOUTP/AOUTN are the amplifier outputs and CMGI its load gates. The top level
 * ties them to OUTP/OUTN and CMGO, and the loop benches break them with probes.
 .subckt baures_analog VDD VSS INP INN SUMP SUMN OUTP OUTN AOUTP AOUTN CMGO CMGI
-+ CODE0 CODE1 CODE2 CODE3 CODE4 VBOOST PD BIAS_EN CMFB_EN RELEASE
++ CODE0 CODE1 CODE2 CODE3 CODE4 BAND VBOOST PD BIAS_EN CMFB_EN RELEASE
 
 * bias and common-mode reference
 xbias     VDD VSS PD BIAS_EN NBIAS VCM                      baures_bias
@@ -22,7 +22,7 @@ xshr      VDD VSS VBOOST RELEASE UNCLAMP CLAMP              baures_shift
 * network, banks, their switch drive and the keepers' reference
 xkeep     VDD VSS PD KVCM                                   baures_keep
 xres      VDD VSS INP INN SUMP SUMN BP BN OUTP OUTN KVCM
-+         CODE0 CODE1 CODE2 CODE3 CODE4 VBOOST              baures_resonator
++         CODE0 CODE1 CODE2 CODE3 CODE4 BAND VBOOST         baures_resonator
 
 * estimated wire loads of the bias lines
 cwnb      NBIAS   VSS  150f

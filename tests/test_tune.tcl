@@ -25,10 +25,30 @@ proc refused {name} {
 # known answers
 # ------------------------------------------------------------------------------
 
-test linear-best {a linear sweep: code 20, 0.2% error, 55.56% range} -body {
+test linear-best {a linear sweep: BAND low, code 20, 0.2% error, 55.56% range} -body {
     set r [tune tune_linear.log]
-    list [dict get $r best_code] [dict get $r f0_error_pct] [dict get $r range_pct] [dict get $r monotonic]
-} -result {20 0.2000 55.5556 1}
+    list [dict get $r best_band] [dict get $r best_code] [dict get $r f0_error_pct] \
+         [dict get $r range_pct] [dict get $r monotonic]
+} -result {0 20 0.2000 55.5556 1}
+
+test band-high {the best setting is in BAND high} -body {
+    set r [tune tune_band_high.log]
+    list [dict get $r best_band] [dict get $r best_code] [dict get $r f0_best_mhz] [dict get $r range_pct]
+} -result {1 8 10.0100 30.3922}
+
+test band-low {the best setting is in BAND low, with BAND high just past it} -body {
+    set r [tune tune_band_low.log]
+    list [dict get $r best_band] [dict get $r best_code] [dict get $r f0_best_mhz]
+} -result {0 10 9.9900}
+
+test spare-high-end {the spare is set by the upper end of the span} -body {
+    set r [tune tune_linear.log]
+    list [dict get $r span_spare_pct] [dict get $r overlap_pct]
+} -result {30.2000 13.5006}
+
+test spare-low-end {the spare is set by the lower end of the span} -body {
+    dict get [tune tune_band_high.log] span_spare_pct
+} -result 22.9000
 
 test nearest-below {the nearest code lies below the target} -body {
     set r [tune tune_nearest_below.log]
@@ -51,6 +71,10 @@ test neighbours {the neighbours of the best code are printed} -body {
 
 test missing-code {a code with no centre frequency fails} -body {
     refused tune_missing_code.log
+} -result 1
+
+test missing-band {a log of one band fails} -body {
+    refused tune_missing_band.log
 } -result 1
 
 test garbled-value {an empty value fails} -body {
@@ -86,7 +110,7 @@ test node-cap-deck {the option puts the capacitance on nodes A and B of both hal
 test node-cap-default {without the option the deck adds nothing} -body {
     set lines [split [tune::deck /root header.spice cells.spice] "\n"]
     list [llength [lsearch -all -glob $lines "cnode_*"]] [llength $lines]
-} -result {0 338}
+} -result {0 723}
 
 test node-cap-garbled {a value that is no capacitance fails before any run} -body {
     list [catch {exec tclsh [file join $::root scripts tune.tcl] --node-cap fifty 2>@1} output] \

@@ -35,5 +35,9 @@ rc2       c2s    code2  1k
 rc3       c3s    code3  1k
 rc4       c4s    code4  1k
 
+* band pin
+vband     bands  0      {vdd*band}
+rband     bands  band   1k
+
 * ready flag load, one kit buffer
 xrdy      ready  0 0 vdd vdd ready_out             sky130_fd_sc_hd__buf_2

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * The instance xdut (baures_analog) is placed by the including deck, which
-* also sets the parameters code and input_ac. The loads follow the modulator:
+* also sets the parameters code, band and input_ac. The loads follow the modulator:
 * DAC resistors on node A, the second resonator's input resistors on the
 * outputs, both returning to a reference at 0.6 VDD.
 vdd       vdd    0      {vdd}
@@ -34,3 +34,6 @@ vc1       code1  0      {vdd*(floor(code/2)-2*floor(code/4))}
 vc2       code2  0      {vdd*(floor(code/4)-2*floor(code/8))}
 vc3       code3  0      {vdd*(floor(code/8)-2*floor(code/16))}
 vc4       code4  0      {vdd*(floor(code/16)-2*floor(code/32))}
+
+* band pin
+vband     band   0      {vdd*band}

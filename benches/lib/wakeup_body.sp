@@ -12,7 +12,7 @@ vsp       sp     vref   sin(0  0.02 10e6 700n)
 vsn       sn     vref   sin(0 -0.02 10e6 700n)
 
 xdut      vdd 0 inp inn sump sumn outp outn code4 code3 code2 code1 code0
-+         pd clk ready baures
++         band pd clk ready baures
 
 .save v(pd) v(ready) v(outp) v(outn) v(xdut.xana.bp) v(xdut.xana.bn)
 .save v(xdut.vboost) i(vdd) v(half) v(vref) v(xdut.bias_en)

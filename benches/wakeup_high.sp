@@ -1,9 +1,10 @@
-Baures wake-up and whole-circuit function at code 31
+Baures wake-up and whole-circuit function at BAND high, code 31
 * ------------------------------------------------------------------------------
-* wakeup_c31.sp  wake-up and whole-circuit function, code 31
+* wakeup_high.sp  wake-up and whole-circuit function, BAND high, code 31
 * ------------------------------------------------------------------------------
 
 .param code=31
+.param band=1
 .param clock_start=0
 .include ../spice/baures.spice
 .include lib/macro_bench.sp

@@ -1,9 +1,10 @@
-Baures wake-up and whole-circuit function at code 0
+Baures wake-up and whole-circuit function at BAND low, code 0
 * ------------------------------------------------------------------------------
-* wakeup_c0.sp   wake-up and whole-circuit function, code 0
+* wakeup_low.sp   wake-up and whole-circuit function, BAND low, code 0
 * ------------------------------------------------------------------------------
 
 .param code=0
+.param band=0
 .param clock_start=0
 .include ../spice/baures.spice
 .include lib/macro_bench.sp
