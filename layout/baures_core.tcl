@@ -179,7 +179,7 @@ proc array_draw {x0 y0} {
 
 set passive_res_length {1 7.41 2 10.89 3 10.89}
 set passive_mim_net    {xc1 {N1P N1N} xc2 {N2P N2N} xc3 {N3P N3N}}
-set passive_mim_side   {xc1 73.00 xc2 12.28 xc3 16.96}
+set passive_mim_side   {xc1 73.80 xc2 12.28 xc3 16.96}
 
 # ------------------------------------------------------------------ helpers
 # pin or bbox entry on the 5 nm grid
@@ -868,7 +868,7 @@ route_channel $parts $channel_y {VDD N1P N1N N2P N2N N3P N3N}
 
 set row_top 0
 foreach part $parts { set row_top [expr {max($row_top, [lindex [dict get $part bbox] 3])}] }
-set c1 [passive_mim xc1 [expr {$cx - 37.43}] [expr {$row_top + 3.0}]]
+set c1 [passive_mim xc1 [expr {$cx - 37.83}] [expr {$row_top + 3.0}]]
 load $top
 route_direct $c1
 

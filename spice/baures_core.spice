@@ -105,8 +105,9 @@ xr3n      VDD  N3N  VSS sky130_fd_pr__res_high_po W=1.41 L=10.89
 * extracted core, whose wiring and the extra capacitance that Magic finds
 * over each MIM add 14% to node 2 and 10% to node 3: xc2 and xc3 are that
 * much smaller than the schematic alone would need. xc1 centres the output
-* zero on its pole between ss_cold and ff_hot.
-xc1       N1P  N1N  sky130_fd_pr__cap_mim_m3_1 W=73.00 L=73.00 MF=1  $ 10.7 pF, p1 3.8 MHz
+* zero on its pole between ss_cold at BAND low, code 0 and ss_cold_rc_low at
+* BAND high, code 31.
+xc1       N1P  N1N  sky130_fd_pr__cap_mim_m3_1 W=73.80 L=73.80 MF=1  $ 10.9 pF, p1 3.8 MHz
 xc2       N2P  N2N  sky130_fd_pr__cap_mim_m3_1 W=12.28 L=12.28 MF=1  $ 0.31 pF, p2 79 MHz
 xc3       N3P  N3N  sky130_fd_pr__cap_mim_m3_1 W=16.96 L=16.96 MF=1  $ 0.59 pF, p3 43 MHz
 

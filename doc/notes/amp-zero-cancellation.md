@@ -83,3 +83,17 @@ A single pole at node 1 costs phase and noise at 10 MHz. The amplifier has -69 d
 
 ### Decision
 Design 3 is not taken into the product, and the present core stays. The output zero cannot follow the output pole over the corners, so design 3 still misses 20% by 40% at ss_cold and 30% at ff_hot. It leaves 1.8 dB over the 30 dB gain row at ff_hot before any extraction, gives up the 40 dB target that keeps the amplifier's share of the centre-frequency error under 1%, and raises the noise by half. The zero error stays open with these three attempts and their best figure, 40% at ss_cold.
+
+## Band bit and the five corners
+
+### Seen
+With the band bit and the five sign-off corners, `stages` at (BAND high, code 31) gave a zero error of 20.56% at ss_cold_rc_low, against the 20% row, with xc1 at 73.00/73.00 (`signoff sim`, extracted core, bias and CMFB).
+
+### Cause
+The band capacitor lands on the output node, so BAND high, code 31 puts the lowest output pole (17.54 MHz) at the corner with the highest output zero (21.15 MHz, RC low). ss_cold, with RC high, has the lowest zero (14.88 MHz) against its highest pole at BAND low, code 0 (17.19 MHz). The zero over the pole spans 0.866 to 1.206 over the five corners and three settings.
+
+### Attempts
+1. xc1 at 74.30/74.30 (3.6% more): the zeros fell by 6%, not 3.5%, because every zero follows p1. ss_cold reached 18.65%, ss_cold_rc_low 14.16%.
+2. xc1 at 73.80/73.80 (10.9 pF): ss_cold 16.73% (BAND low, code 0) and ss_cold_rc_low 16.53% (BAND high, code 31). tt gives 6.72%, ff_hot_lv 13.33% and ff_hot_rc_high 7.64%, at the worst of the three settings.
+
+Holding the output capacitance against the band with a capacitor on the outputs switched by the inverted BAND would narrow the spread of the pole, but it loads the outputs at BAND low, where the gain at 10 MHz is set by gm(F3)/C_out, and needs its own switch and keeper. It was not built, because the re-centred xc1 meets the row at every corner and setting.
