@@ -136,11 +136,12 @@ plots: doc/baures_core_layout.png doc/baures_loaded_gain.png \
        doc/baures_loop_gain.png doc/baures_wakeup.png model_sweep
 
 # corners and curve files of each bench
-PLOT_CORNERS_loaded_ac := tt ss_cold ff_hot
-PLOT_CORNERS_loop      := tt ss_cold ff_hot
+PLOT_CORNERS           := tt ss_cold ff_hot_lv ss_cold_rc_low ff_hot_rc_high
+PLOT_CORNERS_loaded_ac := $(PLOT_CORNERS)
+PLOT_CORNERS_loop      := $(PLOT_CORNERS)
 PLOT_CORNERS_wakeup    := tt
 PLOT_CURVES_loaded_ac  := loaded_ac
-PLOT_CURVES_loop       := loop_c16
+PLOT_CURVES_loop       := loop_b0c16
 PLOT_CURVES_wakeup     := wakeup
 
 # The printed figures become gnuplot assignments (gain_10m_db_tt = 34.7). A
@@ -164,11 +165,11 @@ $(PLOTDATA)/%.log: benches/%.sp $(SIMDEPS)
 
 $(PLOTDATA)/loop_margins.gp: $(PLOTDATA)/loop.log scripts/loop_margins.tcl
 	tclsh scripts/loop_margins.tcl \
-	    $(foreach corner,$(PLOT_CORNERS_loop),$(corner)=$(PLOTDATA)/loop_c16_$(corner).dat) > $@.part
+	    $(foreach corner,$(PLOT_CORNERS_loop),$(corner)=$(PLOTDATA)/loop_b0c16_$(corner).dat) > $@.part
 	mv $@.part $@
 
 doc/baures_%.png: doc/plots/%.gp
-	gnuplot -e "data='$(PLOTDATA)'; output='$@'" $<
+	gnuplot -e "data='$(PLOTDATA)'; output='$@'; corners='$(PLOT_CORNERS)'" $<
 
 doc/baures_loaded_gain.png: $(PLOTDATA)/loaded_ac.log
 doc/baures_loop_gain.png:   $(PLOTDATA)/loop_margins.gp

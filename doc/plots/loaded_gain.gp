@@ -1,16 +1,15 @@
 # ------------------------------------------------------------------------------
-# loaded_gain.gp   loaded amplifier gain and phase at three corners
+# loaded_gain.gp   loaded amplifier gain and phase at the sign-off corners
 # ------------------------------------------------------------------------------
 
-# usage: gnuplot -e "data='DIR'; output='FILE.png'" loaded_gain.gp
+# usage: gnuplot -e "data='DIR'; output='FILE.png'; corners='tt ...'" loaded_gain.gp
 
 load data.'/loaded_ac_figures.gp'
 
 set terminal pngcairo size 800,500 font "DejaVu Sans,10" linewidth 1.5 noenhanced
 set output output
 
-corners = "tt ss_cold ff_hot"
-colours = "#202020 #1f5fbf #c03020"
+colours = "#202020 #1f5fbf #c03020 #2f9f4f #b07a10"
 corner_file(corner) = sprintf("%s/loaded_ac_%s.dat", data, corner)
 gain_at(corner) = value("gain_10m_db_".corner)
 
@@ -18,7 +17,7 @@ gain_at(corner) = value("gain_10m_db_".corner)
 # frame
 # ------------------------------------------------------------------------------
 
-set multiplot title "Loaded amplifier gain v(out)/v(B), code 16" font ",11"
+set multiplot title "Loaded amplifier gain v(out)/v(B), BAND low, code 16" font ",11"
 set label 3 "signoff sim baures.toml loaded_ac; extracted core, bias and CMFB, other blocks schematic" \
     at screen 0.5, 0.905 center font ",9" tc "#404040"
 set logscale x

@@ -1,17 +1,16 @@
 # ------------------------------------------------------------------------------
-# loop_gain.gp   resonator loop gain with its margins, code 16
+# loop_gain.gp   resonator loop gain with its margins, BAND low, code 16
 # ------------------------------------------------------------------------------
 
-# usage: gnuplot -e "data='DIR'; output='FILE.png'" loop_gain.gp
+# usage: gnuplot -e "data='DIR'; output='FILE.png'; corners='tt ...'" loop_gain.gp
 
 load data.'/loop_margins.gp'
 
 set terminal pngcairo size 800,500 font "DejaVu Sans,10" linewidth 1.5 noenhanced
 set output output
 
-corners = "tt ss_cold ff_hot"
-colours = "#202020 #1f5fbf #c03020"
-corner_file(corner) = sprintf("%s/loop_c16_%s.dat", data, corner)
+colours = "#202020 #1f5fbf #c03020 #2f9f4f #b07a10"
+corner_file(corner) = sprintf("%s/loop_b0c16_%s.dat", data, corner)
 
 magnitude_db(re, im) = 20 * log10(sqrt(re**2 + im**2))
 wrap(degrees) = degrees - 360 * floor((degrees + 180) / 360)
@@ -46,7 +45,7 @@ stats corner_file(marked) skip 1 using \
 # frame
 # ------------------------------------------------------------------------------
 
-set multiplot title "Loop gain of the loaded resonator, code 16" font ",11"
+set multiplot title "Loop gain of the loaded resonator, BAND low, code 16" font ",11"
 set label 9 "signoff sim baures.toml loop; extracted core, bias and CMFB, other blocks schematic" \
     at screen 0.5, 0.905 center font ",9" tc "#404040"
 set logscale x

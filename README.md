@@ -1,6 +1,6 @@
 # Baures
 
-Baures is a SKY130 hard macro that forms the first resonator of a continuous-time bandpass sigma-delta modulator. It is centred at 10 MHz for a 40 MHz sampling clock and runs from 1.8 V (1.71 to 1.89 V, -40 to 85 C). The resonator is a fully differential Deliyannis-Friend single-amplifier biquad around a four-stage amplifier with nested feed-forward compensation. A 5-bit binary MIM bank tunes its centre frequency, a continuous-time CMFB holds the output common mode, a constant-gm block biases every stage, and a SystemVerilog sequencer brings the macro out of power-down. A real-number SystemVerilog model, whose parameters come from block simulations at each corner, stands in for the analog part in long runs and around the sequencer.
+Baures is a SKY130 hard macro that forms the first resonator of a continuous-time bandpass sigma-delta modulator. It is centred at 10 MHz for a 40 MHz sampling clock and runs from 1.8 V (1.71 to 1.89 V, -40 to 85 C), and it is signed off at five corners, two of which hold the passives' extremes against the transistors. The resonator is a fully differential Deliyannis-Friend single-amplifier biquad around a four-stage amplifier with nested feed-forward compensation. A 5-bit binary MIM bank tunes its centre frequency, a band bit beside it moves the bank's span so that the kit's whole passive spread can be tuned, a continuous-time CMFB holds the output common mode, a constant-gm block biases every stage, and a SystemVerilog sequencer brings the macro out of power-down. A real-number SystemVerilog model, whose parameters come from block simulations at each corner, stands in for the analog part in long runs and around the sequencer.
 
 ## 1. Block diagram
 
@@ -13,7 +13,8 @@ The block diagram below shows one half of the resonator and the blocks around it
            +--C2 (bank)--+-- B --[ AMP ]----+ out       |
            |             |   +----R2--------+           |
            +--Rq-- opposite output (Q enhancement)      |
-  bias <- PD, bias_en     CMFB <- cmfb_en     clamp <- release     boost <- gated CLK
+  banks <- CODE4..0, BAND (level shifters on the boost rail)
+  bias <- PD, bias_en     CMFB <- cmfb_en, release     clamp <- release     boost <- gated CLK
   sequencer (CLK gated by PD) --> bias_en, cmfb_en, release, READY
 ```
 
@@ -27,12 +28,12 @@ The blocks are listed in the following table. Leaf cells are xschem schematics, 
 | `baures_bias` | `xschem/baures_bias.sch`, `layout/baures_bias.tcl` | Constant-gm reference with start-up, and the 0.6 VDD common-mode divider |
 | `baures_clamp` | `xschem/baures_clamp.sch` | Thick-oxide switch across the outputs until release |
 | `baures_network` | `xschem/baures_network.sch` | R1, R2 (10 kOhm) and Rq (5.2 kOhm) of both halves, res_high_po |
-| `baures_bank` | `xschem/baures_bank.sch` | 2.44 pF fixed plus 31 units of 49.6 fF, thick-oxide switches, thin-oxide keepers |
+| `baures_bank` | `xschem/baures_bank.sch` | 2.27 pF fixed plus 31 units of 41.8 fF and a 0.75 pF band capacitor, thick-oxide switches, thin-oxide keepers |
 | `baures_keep` | `xschem/baures_keep.sch` | Gated 0.6 VDD divider (KVCM) that holds the off plates of the banks |
 | `baures_boost` | `xschem/baures_boost.sch` | Charge pump on the gated clock, about 2 VDD |
 | `baures_shift` | `xschem/baures_shift.sch` | Thick-oxide level shifter to the boost rail |
 | `baures_seq` | `rtl/baures_seq.sv` | Wake-up sequencer, synthesised to sky130_fd_sc_hd cells |
-| `baures_resonator` | `spice/baures_resonator.spice` | Network, the four banks, their level shifters and keepers |
+| `baures_resonator` | `spice/baures_resonator.spice` | Network, the four banks, the level shifters and keeper gates of the code and the band |
 | `baures_analog` | `spice/baures_analog.spice` | Resonator with amplifier, bias, clamp and the keepers' reference |
 | `baures` | `spice/baures.spice` | Top level |
 | `baures_model` | `model/baures_model.sv` | Real-number model of the analog part (section 9) |
@@ -93,6 +94,7 @@ The macro's ports are listed below.
 | SUMP, SUMN | inout | node A, for the modulator's DAC resistors |
 | OUTP, OUTN | output | resonator output |
 | CODE4 to CODE0 | input | centre-frequency code, static |
+| BAND | input | band bit, adds the band capacitor to every bank, static |
 | PD | input | power-down, active high, asynchronous; must be high while VDD ramps |
 | CLK | input | 40 MHz |
 | READY | output | high when the outputs are released and settled |
@@ -125,7 +127,7 @@ The common mode rings during the output-tail ramp after cmfb_en and at release, 
 The macro meets the rows of section 2 under the following conditions:
 
 - PD is high while VDD ramps. The sequencer's flops come up in any state, and only PD clears them.
-- CODE4 to CODE0 are static while the modulator runs.
+- CODE4 to CODE0 and BAND are static while the modulator runs.
 - CLK runs at 40 MHz whenever PD is low. It clocks the sequencer and, through the clock gate, the charge pump of the bank switches and the clamp, so the boost rail is only held while it runs.
 - SUMP and SUMN carry the modulator's DAC resistors (10 kOhm each in the benches), and OUTP and OUTN drive the second resonator's input resistors (10 kOhm each), all returning to a reference at 0.6 VDD.
 - INP and INN are driven at a common mode of 0.6 VDD. The benches drive them from 50 Ohm.
