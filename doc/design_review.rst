@@ -326,3 +326,57 @@ the figures.
        zero-error row at one corner. It stays open until a silicon or field-solver
        figure for the MIM is available.
      - Not run.
+
+5. Five-corner review
+=====================
+
+The signed-off design was read again with its corner crossings, and the plan's third
+revision added the band bit and the five locked corners. Findings 33 to 39 are that
+review's, with the fix now in the design and the run that covers each. Findings 36
+and 40 to 46 belong to later work and are not entered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - 33
+     - The bank cannot tune the passives' extremes: code 0 gives 9.375 MHz at ff,
+       85 C, 1.89 V with the passives high, and code 31 gives 10.608 MHz at ss,
+       -40 C, 1.71 V with them low.
+     - high
+     - A band capacitor of 0.75 pF (0.33 of the fixed part) on the BAND pin, with its
+       own switch, level shifter and keeper, in each bank. The trim search runs over
+       both bands (note on the band bit).
+     - ``tune`` at the five corners (rows ``f0_error``, ``tune_range`` and
+       ``tune_spare``), and its known answers in ``tests/test_tune.tcl``.
+   * - 34
+     - The sign-off corners paired R high with -40 C and R low with 85 C, so they saw
+       an RC spread of 1.56 where the kit gives 1.77.
+     - high
+     - The locked corners ss_cold_rc_low and ff_hot_rc_high hold the RC extremes
+       against the transistors, and every row runs at the five corners.
+     - ``signoff run signoff/baures.toml`` and ``signoff/core.toml`` at the five
+       corners.
+   * - 38
+     - A 5-bit span of 1.53 tunes only about 48.6% at ss, -40 C with the passives
+       low, because the resonator keeps part of the bank's span.
+     - high
+     - The 5-bit span is 1.57 (units of 41.8 fF on a 2.27 pF fixed part), so the
+       tuning row holds with BAND low at every corner. The largest step is 1.9%, which
+       bounds the best-code error near 0.95%.
+     - ``tune`` with BAND low at the five corners (row ``tune_range``).
+   * - 39
+     - The band capacitor lands on the output node, and at ss_cold_rc_low with BAND
+       high, code 31 the output zero missed its pole by 20.6%.
+     - medium
+     - xc1 is re-centred (73.80 um, 10.9 pF) between ss_cold at BAND low, code 0 and
+       ss_cold_rc_low at BAND high, code 31, which leaves 16.7% and 16.5% there. The
+       stage fit, the loop and the wake-up run at (BAND low, code 0), (BAND low,
+       code 16) and (BAND high, code 31) (note on zero cancellation).
+     - ``stages``, ``loop``, ``wakeup``, ``wakeup_low`` and ``wakeup_high`` at the
+       five corners (rows ``zero_error``, ``loop_pm``, ``wake_*``).
