@@ -15,10 +15,17 @@ namespace eval crossings {
 
     # crossing                column title
     variable corners {
-        ss_m40_1v71_high      "ss, -40 C, 1.71 V, RC high"
-        ff_85_1v71_low        "ff, 85 C, 1.71 V, RC low"
-        ss_m40_1v71_low       "ss, -40 C, 1.71 V, RC low"
-        ff_85_1v89_high       "ff, 85 C, 1.89 V, RC high"
+        ff_85_1v89_low        "ff, 85 C, 1.89 V, RC low"
+        ss_85_1v71_low        "ss, 85 C, 1.71 V, RC low"
+        ss_m40_1v89_high      "ss, -40 C, 1.89 V, RC high"
+    }
+
+    # The tails must keep 50 mV at ff_hot_lv as well, which is a locked corner
+    # that no other crossing repeats, so the tail benches also run there.
+    # bench                   corner       column title
+    variable extra_corners {
+        amp_ac                {ff_hot_lv   "ff_hot_lv, ff, 85 C, 1.71 V, RC low"}
+        loaded_ac             {ff_hot_lv   "ff_hot_lv, ff, 85 C, 1.71 V, RC low"}
     }
 
     # bench                   block
@@ -27,15 +34,25 @@ namespace eval crossings {
         amp_cmfb              "Output common-mode loop"
         bias_start            "Bias start-up"
         bank_cap              "Tuning bank"
-        tune                  "Trim search over the 32 codes"
+        tune                  "Trim search over both bands and the 32 codes"
         boost_rise            "Charge pump"
         boost_shift           "Level shifter"
         amp_clamp             "Output clamp"
         seq_tran              "Sequencer netlist"
         loaded_ac             "Loaded resonator, amplifier gain"
-        loop                  "Loaded resonator, loop gain"
+        loop                  "Loaded resonator, loop gain at the three settings"
         cmfb_loop             "Loaded resonator, common-mode loop gain"
         stages                "Amplifier stage poles and zeros in place"
+        wakeup_low            "Whole circuit, wake-up at BAND low, code 0"
+        wakeup_high           "Whole circuit, wake-up at BAND high, code 31"
+        wakeup                "Whole circuit, wake-up at BAND low, code 16"
+    }
+
+    # The two end wake-ups share one call, so that their six runs keep both
+    # jobs busy. Neither has a locked row, so no verdict is shared.
+    variable runs {
+        amp_ac amp_cmfb bias_start bank_cap tune boost_rise boost_shift amp_clamp
+        seq_tran loaded_ac loop cmfb_loop stages {wakeup_low wakeup_high} wakeup
     }
 
     # bench                   source deck                   amplifier instance
@@ -45,8 +62,9 @@ namespace eval crossings {
     }
     variable tail_units  {x1a x2a x3a x4a}
     variable tail_device xm3.msky130_fd_pr__nfet_01v8
+    variable tail_minimum 50
 
-    variable parasitic_corners {tt ss_cold ff_hot}
+    variable parasitic_corners {tt ss_cold_rc_low ff_hot_rc_high}
 }
 
 proc crossings::fail {message} {
@@ -125,14 +143,16 @@ proc crossings::parse {text benches corners {missing "no result from signoff sim
 # tail headroom
 # ------------------------------------------------------------------------------
 
-# The project's own verdict on a tail: saturation at a headroom of 0 mV or
-# more, triode below, and nothing for a missing value. A range is taken at
-# its lower end.
+# The project's own verdict on a tail: kept at a headroom of 50 mV or more,
+# short below that, triode below 0 mV, and nothing for a missing value. A
+# range is taken at its lower end.
 proc crossings::tail_state {value} {
+    variable tail_minimum
     if {$value in {"" none}} {return ""}
-    set ends [split [string map {.. |} $value] |]
-    if {[tcl::mathfunc::min {*}$ends] < 0} {return triode}
-    return saturation
+    set lowest [tcl::mathfunc::min {*}[split [string map {.. |} $value] |]]
+    if {$lowest < 0} {return triode}
+    if {$lowest < $tail_minimum} {return short}
+    return kept
 }
 
 # A copy of a deck whose includes point at the original's folder, with the
@@ -271,10 +291,11 @@ proc crossings::verdicts {parsed span} {
     return [list $text $misses $failures]
 }
 
-# The section of one bench: its figures at every corner, with the tails in
-# triode marked, then signoff's rows, the runs with no result and the lines
-# not read. Returns the text, the misses and the failures.
-proc crossings::bench_section {bench block parsed corners titles} {
+# The section of one bench: its figures at every corner, with the short tails
+# marked, the runs with no result and, unless verdicts is 0, signoff's rows
+# and the lines not read. Returns the text, the misses and the failures.
+proc crossings::bench_section {bench block parsed corners titles {verdicts 1}} {
+    variable tail_minimum
     set results [dict get $parsed results $bench]
     set names {}
     foreach corner $corners {
@@ -311,7 +332,11 @@ proc crossings::bench_section {bench block parsed corners titles} {
                     lappend misses "triode: $bench.$name = $value at $corner"
                     lappend row [cell $value triode]
                 }
-                saturation {
+                short {
+                    lappend misses "under $tail_minimum mV: $bench.$name = $value at $corner"
+                    lappend row [cell $value "under $tail_minimum mV"]
+                }
+                kept {
                     lappend row [cell $value]
                 }
             }
@@ -332,9 +357,13 @@ proc crossings::bench_section {bench block parsed corners titles} {
         if {[llength $where] > 1} {set where "[join [lrange $where 0 end-1] ", "] and [lindex $where end]"}
         append text "\nNo result at $where: $message\n"
     }
-    lassign [verdicts $parsed "the crossings"] more found failed
-    append text $more
-    return [list $text [concat $misses $found] [concat $failures $failed]]
+    if {$verdicts} {
+        lassign [verdicts $parsed "the crossings"] more found failed
+        append text $more
+        lappend misses {*}$found
+        lappend failures {*}$failed
+    }
+    return [list $text $misses $failures]
 }
 
 proc crossings::banner {name description made} {
@@ -359,32 +388,44 @@ proc crossings::report {misses failures start} {
 # make crossings
 # ------------------------------------------------------------------------------
 
+# The crossings of a bench and their column titles, with its extra corner.
+proc crossings::bench_corners {bench} {
+    variable corners
+    variable extra_corners
+    set found $corners
+    if {[dict exists $extra_corners $bench]} {lappend found {*}[dict get $extra_corners $bench]}
+    return [list [dict keys $found] [dict values $found]]
+}
+
 # With --saved, the tables are written again from the outputs that the last
 # run left in build/crossings, and nothing is simulated.
 proc crossings::run_crossings {saved} {
     variable root
-    variable corners
     variable benches
+    variable runs
     cd $root
     set start [clock seconds]
     if {!$saved} {prepare}
 
-    set names [dict keys $corners]
-    set titles [dict values $corners]
     set made [expr {$saved ? "crossings --saved" : "make crossings"}]
     set text [banner crossings_table.rst "block figures at the corner crossings" $made]
     set misses {}
     set failures {}
-    foreach {bench block} $benches {
+    foreach group $runs {
+        lassign [bench_corners [lindex $group 0]] names titles
+        set label [join $group +]
         if {$saved} {
-            set parsed [parse [saved $bench] $bench $names "no saved result"]
+            set parsed [parse [saved $label] $group $names "no saved result"]
         } else {
-            set parsed [parse [simulate $bench $bench $names] $bench $names]
+            set parsed [parse [simulate $label $group $names] $group $names]
         }
-        lassign [bench_section $bench $block $parsed $names $titles] section found failed
-        append text "\n$section"
-        lappend misses {*}$found
-        lappend failures {*}$failed
+        foreach bench $group {
+            set last [expr {$bench eq [lindex $group end]}]
+            lassign [bench_section $bench [dict get $benches $bench] $parsed $names $titles $last] section found failed
+            append text "\n$section"
+            lappend misses {*}$found
+            lappend failures {*}$failed
+        }
     }
     write_file doc/crossings_table.rst $text
     puts "doc/crossings_table.rst written"
@@ -428,10 +469,10 @@ proc crossings::run_parasitic {} {
             set result [dict get $parsed results $bench $corner]
             if {[dict get $result status] ne "ok"} {
                 lappend failures "$bench $corner: [dict get $result message]"
-                lappend row "no result" "" "" ""
+                lappend row "no result" "" "" "" ""
                 continue
             }
-            foreach name {best_code f0_best_mhz f0_error_pct range_pct} {
+            foreach name {best_band best_code f0_best_mhz f0_error_pct range_pct} {
                 set value none
                 if {[dict exists $result figures $name]} {set value [dict get $result figures $name]}
                 if {$value eq "none"} {lappend failures "$bench $corner: no value of $name"}
@@ -444,8 +485,8 @@ proc crossings::run_parasitic {} {
     lassign [verdicts $parsed $span] more misses failed
     lappend failures {*}$failed
 
-    set header [list Corner "Best code" "f0 (MHz)" "Error (%)" "Range (%)" \
-                    "Best code, $added" "f0, $added (MHz)" "Error, $added (%)" "Range, $added (%)"]
+    set header [list Corner Band Code "f0 (MHz)" "Error (%)" "Range (%)" \
+                    "Band, $added" "Code, $added" "f0, $added (MHz)" "Error, $added (%)" "Range, $added (%)"]
     write_file doc/tune_parasitic_table.rst \
         "[banner tune_parasitic_table.rst "trim search with added node capacitance" "make tune_parasitic"]\n[table $header $rows]\n$more"
     puts "doc/tune_parasitic_table.rst written"

@@ -16,36 +16,41 @@ Vkg kg  0 {vdd}
 * one bank a code, COMMON driven, NODE at VCM through a sense source
 Va0  a0  vcm dc 0 ac 1
 Vb0  b0  vcm 0
-X0   a0  b0  vcm 0 0  0  0  0  0  kg kg kg kg kg baures_bank
+X0   a0  b0  vcm 0 0  0  0  0  0  kg kg kg kg kg 0  kg baures_bank
 Va1  a1  vcm dc 0 ac 1
 Vb1  b1  vcm 0
-X1   a1  b1  vcm 0 hi 0  0  0  0  0  kg kg kg kg baures_bank
+X1   a1  b1  vcm 0 hi 0  0  0  0  0  kg kg kg kg 0  kg baures_bank
 Va15 a15 vcm dc 0 ac 1
 Vb15 b15 vcm 0
-X15  a15 b15 vcm 0 hi hi hi hi 0  0  0  0  0  kg baures_bank
+X15  a15 b15 vcm 0 hi hi hi hi 0  0  0  0  0  kg 0  kg baures_bank
 Va16 a16 vcm dc 0 ac 1
 Vb16 b16 vcm 0
-X16  a16 b16 vcm 0 0  0  0  0  hi kg kg kg kg 0  baures_bank
+X16  a16 b16 vcm 0 0  0  0  0  hi kg kg kg kg 0  0  kg baures_bank
 Va31 a31 vcm dc 0 ac 1
 Vb31 b31 vcm 0
-X31  a31 b31 vcm 0 hi hi hi hi hi 0  0  0  0  0  baures_bank
+X31  a31 b31 vcm 0 hi hi hi hi hi 0  0  0  0  0  0  kg baures_bank
+
+* band capacitor alone: code 0, BAND high
+Vab  ab  vcm dc 0 ac 1
+Vbb  bb  vcm 0
+Xb   ab  bb  vcm 0 0  0  0  0  0  kg kg kg kg kg hi 0  baures_bank
 
 * NODE side driven, COMMON at VCM, for the capacitance NODE adds to ground
 Vn0  n0  vcm dc 0 ac 1
-Xn0  vcm n0  vcm 0 0  0  0  0  0  kg kg kg kg kg baures_bank
+Xn0  vcm n0  vcm 0 0  0  0  0  0  kg kg kg kg kg 0  kg baures_bank
 Vn31 n31 vcm dc 0 ac 1
-Xn31 vcm n31 vcm 0 hi hi hi hi hi 0  0  0  0  0  baures_bank
+Xn31 vcm n31 vcm 0 hi hi hi hi hi 0  0  0  0  0  0  kg baures_bank
 
 * switch resistance: 10 uA into the plates of code 31, both ends at VCM
-Xr   vcm vcm vcm 0 hi hi hi hi hi 0  0  0  0  0  baures_bank
+Xr   vcm vcm vcm 0 hi hi hi hi hi 0  0  0  0  0  0  kg baures_bank
 Ir4  0 xr.p4 10u
 Ir0  0 xr.p0 10u
 
 * keeper loss at 10 MHz: bit 4 off, the keeper pin driven
 Vka  ka  vcm dc 0 ac 1
-Xk   vcm vcm ka  0 hi hi hi hi 0  0  0  0  0  kg baures_bank
+Xk   vcm vcm ka  0 hi hi hi hi 0  0  0  0  0  kg 0  kg baures_bank
 
-.save i(Vn0) i(Vn31) i(Vb0) i(Vb1) i(Vb15) i(Vb16) i(Vb31) i(Vka) v(xr.p4) v(xr.p0) v(xk.p4) v(vcm)
+.save i(Vn0) i(Vn31) i(Vb0) i(Vb1) i(Vb15) i(Vb16) i(Vb31) i(Vbb) i(Vka) v(xr.p4) v(xr.p0) v(xk.p4) v(vcm)
 
 .control
 set num_threads=1
@@ -68,6 +73,7 @@ let c1  = imag(i(Vb1))/w
 let c15 = imag(i(Vb15))/w
 let c16 = imag(i(Vb16))/w
 let c31 = imag(i(Vb31))/w
+let cb  = imag(i(Vbb))/w
 let rk  = 1/abs(real(i(Vka)))
 
 * figures
@@ -78,6 +84,7 @@ let lsb_ff       = real(c1 - c0)*1e15
 let msb_step_ff  = real(c16 - c15)*1e15
 let mean_step_ff = real(c31 - c0)/31*1e15
 let span         = real(c31/c0)
+let band_ff      = real(cb - c0)*1e15
 let ron4         = op1.r4
 let ron0         = op1.r0
 let keeper_kohm  = real(rk)/1e3
@@ -96,6 +103,7 @@ echo "c0_pf = $&c0_pf"
 echo "c16_pf = $&c16_pf"
 echo "c31_pf = $&c31_pf"
 echo "span = $&span"
+echo "band_ff = $&band_ff"
 echo "lsb_ff = $&lsb_ff"
 echo "msb_step_ff = $&msb_step_ff"
 echo "mean_step_ff = $&mean_step_ff"

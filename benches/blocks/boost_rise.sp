@@ -24,18 +24,19 @@ Rrel  rel_s rel 1k
 Vb4   b4_s 0 pwl(0 {vdd} 900n {vdd} 901n 0 1000n 0 1001n {vdd})
 Rb4   b4_s b4 1k
 
-* six shifters, each code bit into four banks
+* seven shifters, each code bit and BAND into four banks
 Xs0 vdds 0 vboost code s0 k0 baures_shift
 Xs1 vdds 0 vboost code s1 k1 baures_shift
 Xs2 vdds 0 vboost code s2 k2 baures_shift
 Xs3 vdds 0 vboost code s3 k3 baures_shift
 Xs4 vdds 0 vboost b4   s4 k4 baures_shift
+Xsb vdds 0 vboost code sb kb baures_shift
 Xsr vdds 0 vboost rel  relh relb baures_shift
 
-Xk1 vcm vcm vcm 0 s0 s1 s2 s3 s4 k0 k1 k2 k3 k4 baures_bank
-Xk2 vcm vcm vcm 0 s0 s1 s2 s3 s4 k0 k1 k2 k3 k4 baures_bank
-Xk3 vcm vcm vcm 0 s0 s1 s2 s3 s4 k0 k1 k2 k3 k4 baures_bank
-Xk4 vcm vcm vcm 0 s0 s1 s2 s3 s4 k0 k1 k2 k3 k4 baures_bank
+Xk1 vcm vcm vcm 0 s0 s1 s2 s3 s4 k0 k1 k2 k3 k4 sb kb baures_bank
+Xk2 vcm vcm vcm 0 s0 s1 s2 s3 s4 k0 k1 k2 k3 k4 sb kb baures_bank
+Xk3 vcm vcm vcm 0 s0 s1 s2 s3 s4 k0 k1 k2 k3 k4 sb kb baures_bank
+Xk4 vcm vcm vcm 0 s0 s1 s2 s3 s4 k0 k1 k2 k3 k4 sb kb baures_bank
 
 * output clamp gate as a 20/0.5 thick device
 XMC vcm relb vcm 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
