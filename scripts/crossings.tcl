@@ -448,6 +448,42 @@ proc crossings::node_cap {path} {
     return $value
 }
 
+# The table rows of the trim search, a corner a row and each bench's band,
+# code, centre frequency, error and range side by side. Returns the rows and
+# the failures.
+proc crossings::parasitic_rows {parsed benches corners} {
+    set failures {}
+    set rows {}
+    foreach corner $corners {
+        set row [list $corner]
+        foreach bench $benches {
+            set result [dict get $parsed results $bench $corner]
+            if {[dict get $result status] ne "ok"} {
+                lappend failures "$bench $corner: [dict get $result message]"
+                lappend row "no result" "" "" "" ""
+                continue
+            }
+            foreach name {best_band best_code f0_best_mhz f0_error_pct range_pct} {
+                set value none
+                if {[dict exists $result figures $name]} {set value [dict get $result figures $name]}
+                if {$value eq "none"} {
+                    lappend failures "$bench $corner: no value of $name"
+                    lappend row [cell $value]
+                } elseif {$name ne "best_band"} {
+                    lappend row [cell $value]
+                } elseif {$value in {0 1}} {
+                    lappend row [lindex {low high} $value]
+                } else {
+                    lappend failures "$bench $corner: best_band is '$value', not 0 or 1"
+                    lappend row [cell $value]
+                }
+            }
+        }
+        lappend rows $row
+    }
+    return [list $rows $failures]
+}
+
 proc crossings::run_parasitic {} {
     variable root
     variable config
@@ -461,26 +497,7 @@ proc crossings::run_parasitic {} {
     set benches {tune tune_parasitic}
     set parsed [parse [simulate tune_parasitic $benches $parasitic_corners] $benches $parasitic_corners]
 
-    set failures {}
-    set rows {}
-    foreach corner $parasitic_corners {
-        set row [list $corner]
-        foreach bench $benches {
-            set result [dict get $parsed results $bench $corner]
-            if {[dict get $result status] ne "ok"} {
-                lappend failures "$bench $corner: [dict get $result message]"
-                lappend row "no result" "" "" "" ""
-                continue
-            }
-            foreach name {best_band best_code f0_best_mhz f0_error_pct range_pct} {
-                set value none
-                if {[dict exists $result figures $name]} {set value [dict get $result figures $name]}
-                if {$value eq "none"} {lappend failures "$bench $corner: no value of $name"}
-                lappend row [cell $value]
-            }
-        }
-        lappend rows $row
-    }
+    lassign [parasitic_rows $parsed $benches $parasitic_corners] rows failures
     set span "[join [lrange $parasitic_corners 0 end-1] ", "] and [lindex $parasitic_corners end]"
     lassign [verdicts $parsed $span] more misses failed
     lappend failures {*}$failed
