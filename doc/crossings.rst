@@ -9,105 +9,104 @@ Baures corner crossings
 1. Crossings
 ============
 
-The sign-off corners move process, supply, temperature and the passives together.
-The specification's ranges of 1.71 to 1.89 V and -40 to 85 C also allow the
-crossings below, at which the shortest testbench of each block is run once, outside
-CI. The first is the same corner as ss_cold. The last two set the passives against
-the transistors.
+The sign-off runs at five locked corners (tt, ss_cold, ff_hot_lv, ss_cold_rc_low and
+ff_hot_rc_high), which move process, supply, temperature and the passives together
+or set the passives against the transistors. The specification's ranges of 1.71 to
+1.89 V and -40 to 85 C also allow combinations that no locked corner holds. Three of
+them are run once, outside CI, before the corners are closed. The first two are
+where a figure was found to be at its least, and the third is the slow, cold side at
+the high supply.
 
 The crossings are listed in the following table.
 
-====================  =======  ===========  ======  ===========
-Crossing              Process  Temperature  Supply  Res and cap
-====================  =======  ===========  ======  ===========
-``ss_m40_1v71_high``  ss       -40 C        1.71 V  high
-``ff_85_1v71_low``    ff       85 C         1.71 V  low
-``ss_m40_1v71_low``   ss       -40 C        1.71 V  low
-``ff_85_1v89_high``   ff       85 C         1.89 V  high
-====================  =======  ===========  ======  ===========
+======================  =======  ===========  ======  ===========  ==========================================
+Crossing                Process  Temperature  Supply  Res and cap  Reason
+======================  =======  ===========  ======  ===========  ==========================================
+``ff_85_1v89_low``      ff       85 C         1.89 V  low          least loop margin and wake-up excursion
+                                                                   margin of the first sign-off (its ff_hot)
+``ss_85_1v71_low``      ss       85 C         1.71 V  low          tail headroom under the constant-gm bias
+``ss_m40_1v89_high``    ss       -40 C        1.89 V  high         slow and cold at the high supply
+======================  =======  ===========  ======  ===========  ==========================================
+
+Under the constant-gm bias the unit current, its overdrive and the tail's saturation
+voltage all scale as 1/K. The slow process at 85 C and 1.71 V with the passives low
+is therefore at least as tight for the tails as the fast one, ff_hot_lv, which is now
+a locked corner. Every tail must keep 50 mV of headroom at both, so the two
+testbenches that print the tail headroom are also run at ff_hot_lv.
 
 2. Testbenches
 ==============
 
-Each block is run on the shortest testbench that measures its function, as given
-below. The amplifier's ``amp_offset`` and ``amp_noise`` run faster than ``amp_ac``,
-but with no mismatch draw they read only an operating point and a noise estimate.
-The trim search is longer than ``bank_cap``, and is run as well because it is the
-only testbench that gives the centre-frequency error. The whole-circuit ``cmfb_loop``
-is run because the common-mode loop margin is specified on it and not on the block
-testbench ``amp_cmfb``.
+Each block is run on the shortest testbench that measures its function. The trim
+search, the loop at its three settings, the stage fit, the common-mode loop and the
+whole-circuit wake-up are run as well, because their rows are specified on them and
+not on a block testbench. The testbenches are given in the following table.
 
-=======================================  ===============  =================================
-Block                                    Testbench        Source
-=======================================  ===============  =================================
-Amplifier with its CMFB                  ``amp_ac``       ``benches/blocks/amp_ac.sp``
-Output common-mode loop                  ``amp_cmfb``     ``benches/blocks/amp_cmfb.sp``
-Bias start-up                            ``bias_start``   ``benches/blocks/bias_start.sp``
-Tuning bank                              ``bank_cap``     ``benches/blocks/bank_cap.sp``
-Trim search                              ``tune``         ``scripts/tune.tcl``
-Charge pump                              ``boost_rise``   ``benches/blocks/boost_rise.sp``
-Level shifter                            ``boost_shift``  ``benches/blocks/boost_shift.sp``
-Output clamp                             ``amp_clamp``    ``benches/blocks/amp_clamp.sp``
-Sequencer netlist                        ``seq_tran``     ``benches/blocks/seq_tran.sp``
-Loaded resonator, gain                   ``loaded_ac``    ``benches/loaded_ac.sp``
-Loaded resonator, loop gain              ``loop``         ``benches/loop.sp``
-Loaded resonator, common-mode loop gain  ``cmfb_loop``    ``benches/cmfb_loop.sp``
-Amplifier stage poles and zeros          ``stages``       ``benches/stages.sp``
-=======================================  ===============  =================================
+=============================================  ===============  =================================
+Block                                          Testbench        Source
+=============================================  ===============  =================================
+Amplifier with its CMFB                        ``amp_ac``       ``benches/blocks/amp_ac.sp``
+Output common-mode loop                        ``amp_cmfb``     ``benches/blocks/amp_cmfb.sp``
+Bias start-up                                  ``bias_start``   ``benches/blocks/bias_start.sp``
+Tuning bank                                    ``bank_cap``     ``benches/blocks/bank_cap.sp``
+Trim search, both bands                        ``tune``         ``scripts/tune.tcl``
+Charge pump                                    ``boost_rise``   ``benches/blocks/boost_rise.sp``
+Level shifter                                  ``boost_shift``  ``benches/blocks/boost_shift.sp``
+Output clamp                                   ``amp_clamp``    ``benches/blocks/amp_clamp.sp``
+Sequencer netlist                              ``seq_tran``     ``benches/blocks/seq_tran.sp``
+Loaded resonator, gain                         ``loaded_ac``    ``benches/loaded_ac.sp``
+Loaded resonator, loop gain                    ``loop``         ``benches/loop.sp``
+Loaded resonator, common-mode loop gain        ``cmfb_loop``    ``benches/cmfb_loop.sp``
+Amplifier stage poles and zeros                ``stages``       ``benches/stages.sp``
+Whole circuit, wake-up, BAND low, code 0       ``wakeup_low``   ``benches/wakeup_low.sp``
+Whole circuit, wake-up, BAND high, code 31     ``wakeup_high``  ``benches/wakeup_high.sp``
+Whole circuit, wake-up, BAND low, code 16      ``wakeup``       ``benches/wakeup.sp``
+=============================================  ===============  =================================
+
+The loop and the stage fit run at (BAND low, code 0), (BAND low, code 16) and
+(BAND high, code 31). The loop's figures carry the suffixes ``b0c0``, ``b0c16`` and
+``b1c31``, and the stage fit prints each figure once a setting, which the tables give
+as a range. ``bank_cap`` drives the band pins low on its code banks and adds one bank
+at code 0 with BAND high, whose extra capacitance it prints as ``band_ff``.
+``boost_rise`` loads the pump with a seventh shifter for BAND, as in the macro.
 
 The block testbenches carry no corner header, so the configuration
-``benches/crossings/crossings.toml`` holds the four crossings as corners with the
+``benches/crossings/crossings.toml`` holds the three crossings as corners with the
 kit's ``res`` and ``cap`` keys, and every testbench above as a bench. It includes the
-locked rows, which bring the corners tt, ss_cold and ff_hot for Section 5. It lives
-outside ``signoff/`` so that CI does not run it.
+locked file, which brings the five locked corners and the specification's rows. It
+lives outside ``signoff/`` so that CI does not run it.
 
 ``amp_ac`` and ``loaded_ac`` run from copies that ``scripts/crossings.tcl`` writes
 into ``build/crossings/``. Each copy takes an operating point after the testbench's
 own analyses and prints, for one unit of each stage (``x1a`` to ``x4a``), the tail's
 drain-source voltage (``tailN_vds_mv``) and that voltage less the saturation voltage
-of the BSIM4 model (``tailN_headroom_mv``). Note that ``amp_ac`` feeds the core from
-an ideal 100 uA into a diode, while ``loaded_ac`` takes the current of the
-constant-gm block, so their tails differ.
+of the BSIM4 model (``tailN_headroom_mv``). These probes name schematic devices,
+which the extraction renumbers, so the two copies run on the schematic netlists.
+Note that ``amp_ac`` feeds the core from an ideal 100 uA into a diode, while
+``loaded_ac`` takes the current of the constant-gm block, so their tails differ.
 
 3. Verdicts and running
 =======================
 
-Every verdict on a row of the specification is made by ``signoff sim``. For each
-bench it judges, over the four crossings, every locked row whose figure the bench
-prints, and gives one line a row with the verdict, the worst value and the crossing
-where it occurs. The script copies these lines unchanged into a table below
-the bench's figures, and reads no row or limit itself. The figures in the tables are
-taken from the bench lines of the same output.
+Every verdict on a row of the specification is made by ``signoff sim``. For each call
+it judges, over the corners of the call, every locked row whose figure the benches
+print, and gives one line a row with the verdict, the worst value and the corner
+where it occurs. The script copies these lines unchanged into a table below the
+bench's figures, and reads no row or limit itself. The project's own rows live in
+the sign-off configuration and are not included, so their figures (the loop
+encirclements, the zero error of the stage fit and every figure of ``wakeup_low`` and
+``wakeup_high``) are tabulated without a verdict.
 
-The rows that signoff judges at the crossings are listed below.
+The tail headroom is the project's own figure, and no row holds it, so the script
+judges it itself. A tail under 50 mV is marked "under 50 mV" in the tables, and one
+under 0 mV "triode". A range is judged at its lower end.
 
-==============  ===============  ==========================================
-Row             Testbench        Figure
-==============  ===============  ==========================================
-``gain_10m``    ``loaded_ac``    Loaded amplifier gain at 10 MHz
-``loop_pm``     ``loop``         Phase margin of the loaded resonator loop
-``loop_gm``     ``loop``         Gain margin of the loaded resonator loop
-``cmfb_pm``     ``cmfb_loop``    Phase margin of the common-mode loop
-``f0_error``    ``tune``         Centre-frequency error at the best code
-``tune_range``  ``tune``         Tuning range
-``bias_start``  ``bias_start``   Bias settling
-==============  ===============  ==========================================
-
-In this configuration ``bias_start`` is the block testbench, so the bias settling row
-is judged on the block and not on the whole circuit. ``amp_cmfb`` has no row, and its
-figures are only tabulated. The project's own rows, such as the loop encirclements,
-live in the sign-off configuration and are not included here, so their figures are
-tabulated without a verdict.
-
-The tail headroom is the project's own figure, and no row of the specification holds
-it. The script therefore judges it itself. Every tail must be in saturation, with a
-headroom of at least 0 mV, and a tail below that is marked "triode" in the tables.
-
-``make crossings`` runs ``signoff sim`` bench by bench at the four crossings, two
-simulations at a time, and keeps each output in ``build/crossings/``. A row that
-signoff reports as missed and a tail in triode are printed. The target fails once
-the tables are written if a run failed, a crossing gave no bench line, a tail gave no
-headroom, signoff could not measure a row, or a line of the output could not be read.
+``make crossings`` runs ``signoff sim`` bench by bench, two simulations at a time, and
+keeps each output in ``build/crossings/``. The two end wake-ups share one call, so
+that their six runs keep both jobs busy, and ``wakeup`` runs last. A missed row and
+a short tail are printed. The target fails once the tables are written if a run
+failed, a corner gave no bench line, a tail gave no headroom, signoff could not
+measure a row, or a line of the output could not be read.
 ``tclsh scripts/crossings.tcl crossings --saved`` writes the tables again from the
 kept outputs without simulating.
 
@@ -117,30 +116,53 @@ kept outputs without simulating.
 4.1 Misses
 ----------
 
-No block stopped working at a crossing, and every run of the last ``make crossings``
-completed (588 s, two simulations at a time). Signoff judged the loaded gain (33.5 dB
-or more), the loop phase margin (52.4 deg or more), the loop gain margin (18.5 dB or
-more), the common-mode loop margin (101.1 deg or more), the tuning range (57.7 % or
-more) and the bias settling (113 ns or less) met at every crossing. The loop has no
-encirclement of -1, and the worst feed-forward zero error of the stage fit is 18.5 %
-(``ss_m40_1v71_low``), against the project's 20 %.
+Every testbench of the last ``make crossings`` completed at every crossing, and no
+block stopped working. The run took 48 minutes, two simulations at a time, of which
+the three wake-up testbenches took 37. Signoff judged the following locked rows met:
+the loaded gain (33.8 dB or more), the loop phase margin (55.6 deg or more) and gain
+margin (18.8 dB or more), the common-mode loop margin (95.3 deg or more), the
+centre-frequency error at the best band and code (0.80 % or less), the tuning range
+(51.9 % or more), the bias settling (132 ns or less) and, in ``wakeup``, the
+common-mode error at READY (8.6 mV or less), the wake-up time (451 ns or less) and
+the loaded gain in transient (33.5 dB or more). The loop has no encirclement of -1
+at any setting, and the worst feed-forward zero error of the stage fit is 17.2 %
+(``ss_85_1v71_low``), against the project's 20 %.
 
-The centre-frequency error is missed at the two crossings that set the passives
-against the transistors. At ``ss_m40_1v71_low`` the best code is 31 and gives
-10.608 MHz (6.1 %), and at ``ff_85_1v89_high`` it is code 0 and gives 9.375 MHz
-(6.2 %). The bank's span covers the sign-off corners, where passives and transistors
-move together, and at these crossings the centre frequency lies beyond an end of the
-bank. The plan records this as a known miss (Baures architecture, Section 6), and the
-open items of the sign-off list it with these figures.
+``signoff sim`` also judges the rows that the specification sets at the typical
+corner alone. It reports ``idd_active`` as missed, with 9.19 mA at ``ff_85_1v89_low``
+and 8.08 mA at ``ss_85_1v71_low`` against 8 mA. That row does not apply at a
+crossing, so this is no miss of the specification.
 
-Every tail of the amplifier is in saturation at every crossing. The least headroom is
-19 mV, in stage 1 of the loaded resonator at ``ff_85_1v71_low``, where the first
-amplifier had all four tails in triode. With its ideal 100 uA bias, ``amp_ac`` keeps
-55 mV or more.
+Two figures miss at ``ss_85_1v71_low``, and both are the project's own.
 
-The level shifter gives partial levels at the ss crossings while its supply is held at
-1.01 V, as recorded for ss_cold in the design notes. The charge pump settles at 3.32 V
-or more, and the sequencer's events move by less than 0.5 ns over the crossings.
+The tails are short. In the loaded resonator, stage 1's tail is in triode
+(-15.4 mV), and stages 2 and 3 keep 39.6 mV and 46.9 mV. At ff_hot_lv stage 1 keeps
+18.8 mV. With its ideal 100 uA bias, ``amp_ac`` keeps 44.7 mV in stage 1 at
+``ss_85_1v71_low`` and 77.4 mV at ff_hot_lv. This confirms that the slow process
+at 85 C is the tighter of the two headroom cases (Baures design review, finding 40).
+
+The output common-mode excursion from bias_en to READY is 148.9 mV at BAND low,
+code 0, 132.5 mV at BAND high, code 31 and 142.6 mV at BAND low, code 16, against
+the project's 100 mV, although the settled error at READY is met. This configuration
+does not include the project's rows, so the tables give these figures without a
+verdict. At the other two crossings the excursion is 92.7 mV or less, with its
+largest value at ``ff_85_1v89_low`` and BAND high, code 31.
+
+The least tail headroom of each stage in the loaded resonator is given in the
+following table, in millivolts.
+
+=====  ==================  ==================  ====================  ===========
+Stage  ``ff_85_1v89_low``  ``ss_85_1v71_low``  ``ss_m40_1v89_high``  ff_hot_lv
+=====  ==================  ==================  ====================  ===========
+1      107.7               -15.4               190.0                 18.8
+2      146.2               39.6                452.3                 70.4
+3      178.1               46.9                463.6                 88.4
+4      180.1               65.2                471.3                 99.0
+=====  ==================  ==================  ====================  ===========
+
+With its supply held at the level before the pump
+runs (1.19 V), the level shifter reaches 1.10 V at ``ss_m40_1v89_high``, as the design
+notes record for ss_cold. The charge pump settles at 3.34 V or more.
 
 4.2 Figures
 -----------
@@ -148,40 +170,41 @@ or more, and the sequencer's events move by less than 0.5 ns over the crossings.
 The tables below were written by the last ``make crossings``, which ran
 ``benches/crossings/crossings.toml`` with the core, the bias and the CMFB as their
 extracted layouts (parallel fingers merged) and every other block as its schematic
-with estimated wire loads. ``amp_ac`` and ``loaded_ac`` read each tail's operating
-point by its device name, which the extraction renumbers, so these two run on the
-schematic netlists. The tables give every figure that each testbench prints, then
-the rows as signoff judged them.
+with estimated wire loads, apart from ``amp_ac`` and ``loaded_ac`` (Section 2). The
+tables give every figure that each testbench prints, then the rows as signoff judged
+them.
 
 .. include:: crossings_table.rst
 
 5. Trim search with added node capacitance
 ==========================================
 
-``make tune_parasitic`` runs the trim search at tt, ss_cold and ff_hot, with the
-core, the bias and the CMFB as their extracted layouts, both as the sign-off's
-``tune`` bench and as the bench
+``make tune_parasitic`` runs the trim search at tt and at the RC extremes,
+ss_cold_rc_low and ff_hot_rc_high, with the core, the bias and the CMFB as their
+extracted layouts, both as the sign-off's ``tune`` bench and as the bench
 ``tune_parasitic`` of ``benches/crossings/crossings.toml``. The latter passes
 ``--node-cap 50f`` to ``scripts/tune.tcl``, which places 50 fF from each of SUMP,
-SUMN (node A), ``xdut.bp`` and ``xdut.bn`` (node B) to ground. The ``tune`` bench of
-the sign-off configuration is unchanged. ``tune_parasitic`` has no row, and signoff's
-verdicts on the rows of ``tune`` follow the figures, as in Section 3.
+SUMN (node A), ``xdut.bp`` and ``xdut.bn`` (node B) to ground. The added capacitance
+stands for wiring that the top level may add on these nodes (Baures design review,
+findings 7 and 18). ``tune_parasitic`` has no row, and signoff's verdicts on the rows
+of ``tune`` follow the figures, as in Section 3. ``signoff sim`` prints every verdict
+as met on the schematic, but the figures come from the extractions that the
+configuration names (key ``extracted``).
 
-The figures of both benches are given in the following table.
+The band and code that the search picks, and the figures at them, are given for both
+benches in the following table.
 
 .. include:: tune_parasitic_table.rst
 
-The best code is the same at every corner, the centre frequency at that code falls
-by 3 to 5 kHz, and the error at the best code stays at 0.55 % or less (ff_hot). The
-added capacitance stands for wiring that the top level may add on these nodes
-(Baures design review, findings 7 and 18). ``signoff sim`` prints every verdict as
-met on the schematic, but the figures come from the extractions that the
-configuration names (key ``extracted``).
+The search picks the same band and code with and without the added capacitance at
+every corner, and the centre frequency at that code falls by 3 to 5 kHz. The error at
+the best code stays at 0.60 % or less, at ff_hot_rc_high, where the search takes
+code 0 of the low band.
 
 6. Not run
 ==========
 
 ``amp_ac`` and ``loaded_ac`` were run at the crossings on the schematic only. The
-whole-circuit testbenches
-(``wakeup``, ``powerdown``, ``f0_spread``, ``noise``, ``offset``, ``cm_spread`` and the
-whole-circuit ``bias_start``) and the mismatch samples were not run at the crossings.
+whole-circuit testbenches ``powerdown``, ``f0_spread``, ``noise``, ``offset``,
+``cm_spread`` and the whole-circuit ``bias_start``, and every mismatch sample, were
+not run at the crossings.
