@@ -45,6 +45,10 @@ let ix2 = i(vpr)
 let vx1 = {$voltage_run}.vx1
 let ix1 = {$voltage_run}.ix1
 let t = -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
+
+* DC loop gain at the foot of the sweep
+let t_db = db(t)
+meas ac dc_db find t_db at=1e3
 wrdata cmfb_c16.dat t
 .endc
 .end

@@ -14,7 +14,7 @@ vcen      cen    0      {vdd}
 
 xbias     vdd 0 pd ben nbias vcm                                  baures_bias
 xcore     vdd 0 inp inn outp outn nbias nbiaso cmg vcm            baures_core
-xcmfb     vdd 0 outp outn vcm nbias cen cmg nbiaso                baures_cmfb
+xcmfb     vdd 0 outp outn vcm nbias cen cen cmg nbiaso            baures_cmfb
 
 * input about VCM, 50 Ohm source
 vsp       sp     vcm    dc 0 ac 0.5

@@ -22,7 +22,7 @@ vid       inp    inn    dc 0 ac 1
 
 xbias     vdd 0 pd ben nbias vcm                   baures_bias
 xcore     vdd 0 inp inn outp outn nbias nbiaso cmg vcm    baures_core
-xcmfb     vdd 0 outp outn vcm nbias cen cmg nbiaso  baures_cmfb
+xcmfb     vdd 0 outp outn vcm nbias cen cen cmg nbiaso  baures_cmfb
 
 * resonator admittance at 10 MHz
 xrlp      outp   vref   0   sky130_fd_pr__res_high_po W=1 L=5.03

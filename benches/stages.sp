@@ -22,7 +22,7 @@ vid       ainp   ainn   dc 0 ac 1
 * amplifier, open loop
 xbias     vdd 0 pd ben nbias vcm                   baures_bias
 xcore     vdd 0 ainp ainn outp outn nbias nbiaso cmg vcm  baures_core
-xcmfb     vdd 0 outp outn vcm nbias cen cmg nbiaso  baures_cmfb
+xcmfb     vdd 0 outp outn vcm nbias cen rel cmg nbiaso  baures_cmfb
 xclamp    outp outn clamp 0                        baures_clamp
 vclamp    clamp  0      0
 

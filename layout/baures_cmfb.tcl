@@ -22,8 +22,9 @@ set top         baures_cmfb
 set track_pitch 0.6
 set row_gap     0.6
 set device_gap  1.0
-set trunk_nets  {VSS VDD TAIL_A MIRROR VCM GATE_A NBIAS NBIASO CMFB_EN CMFB_EN_B
-                 RAMP REPLICA CMG SENSE OUTP OUTN}
+set trunk_nets  {VSS VDD TAIL_A MIRROR MIRROR_B MIRROR_N DIODE_FOOT SINK_FOOT VCM
+                 GATE_A NBIAS NBIASO CMFB_EN CMFB_EN_B RELEASE RELEASE_B RAMP
+                 REPLICA_SINK REPLICA_RETURN REPLICA CMG SENSE OUTP OUTN}
 set trunk_wide  {VSS 1.2 VDD 1.2}
 
 # ------------------------------------------------------------------------------
@@ -225,7 +226,7 @@ proc pair_row {order} {
     set stripes {VSS TAIL_A}
     set gates {VSS}
     foreach side $order {
-        set drain [expr {$side eq "A" ? "MIRROR" : "CMG"}]
+        set drain [expr {$side eq "A" ? "MIRROR" : "MIRROR_B"}]
         set gate  [expr {$side eq "A" ? "SENSE" : "VCM"}]
         lappend stripes $drain TAIL_A
         lappend gates $gate $gate
@@ -235,10 +236,18 @@ proc pair_row {order} {
     return [list [nfet w 2 l 1 nf 18] $stripes $gates VSS]
 }
 
-# Mirror halves: four fingers between two dummies, all of whose terminals are on VDD
-proc mirror_half {w drain} {
-    return [list [pfet w $w l 1 nf 6] [list VDD VDD $drain VDD $drain VDD VDD] \
-        {VDD MIRROR MIRROR MIRROR MIRROR VDD} VDD]
+# Mirror halves: n fingers between two dummies, all of whose terminals are on
+# the rail
+proc mirror_half {type w n drain gate} {
+    set rail [expr {$type eq "pfet" ? "VDD" : "VSS"}]
+    set stripes [concat $rail [alternate $n $rail $drain] $rail]
+    set gates [concat $rail [lrepeat $n $gate] $rail]
+    return [list [$type w $w l 1 nf [expr {$n + 2}]] $stripes $gates $rail]
+}
+
+# upper devices of the nfet mirror, eight fingers a half
+proc upper_half {drain source} {
+    return [list [nfet w 8 l 0.5 nf 8] [alternate 8 $source $drain] [lrepeat 8 MIRROR_N] VSS]
 }
 
 # ------------------------------------------------------------------------------
@@ -255,22 +264,34 @@ set y [mos_row $y [list \
     [list [nfet w 0.42 l 8] {GATE_A NBIAS} CMFB_EN VSS] \
     [list [nfet w 1 l 0.15] {VSS GATE_A} CMFB_EN_B VSS] \
     [list [nfet w 1 l 0.15] {VSS NBIASO} CMFB_EN_B VSS] \
-    [list [nfet w 1 l 0.15] {VSS CMFB_EN_B} CMFB_EN VSS]]]
+    [list [nfet w 1 l 0.15] {VSS CMFB_EN_B} CMFB_EN VSS] \
+    [list [nfet w 1 l 0.15] {VSS RELEASE_B} RELEASE VSS]]]
 
 # output tail bias and trickle sink
 set y [mos_row $y [list \
     [list [nfet w 1.92 l 2] {VSS RAMP} NBIAS VSS] \
     [list [nfet w 1.92 l 2] {VSS NBIASO} NBIASO VSS] \
-    [list [nfet w 0.5 l 2] {VSS CMG} NBIAS VSS]]]
+    [list [nfet w 0.5 l 2] {VSS REPLICA_SINK} NBIAS VSS]]]
+
+# Release switches, four single fingers each. The generator staggers the gate
+# contacts of short multi-finger devices, which the rows do not route.
+set switches {}
+foreach source {REPLICA_RETURN REPLICA_SINK} {
+    for {set k 0} {$k < 4} {incr k} {
+        lappend switches [list [nfet w 5 l 0.15] [list $source CMG] RELEASE_B VSS]
+    }
+}
+set y [mos_row $y $switches]
 set y [mos_row $y [list \
     [list [pfet w 2 l 0.25] {VDD CMFB_EN_B} CMFB_EN VDD] \
+    [list [pfet w 2 l 0.25] {VDD RELEASE_B} RELEASE VDD] \
     [list [pfet w 8 l 2] {VDD RAMP} RAMP VDD] \
     [list [pfet w 8 l 2] {VDD NBIASO} RAMP VDD]]]
 
 # error tail and replica sink
 set y [mos_row $y [list \
     [list [nfet w 4 l 0.5 nf 16] [alternate 16 VSS TAIL_A] [lrepeat 16 GATE_A] VSS] \
-    [list [nfet w 5.375 l 0.5 nf 8] [alternate 8 VSS CMG] [lrepeat 8 NBIASO] VSS]]]
+    [list [nfet w 5.375 l 0.5 nf 8] [alternate 8 VSS REPLICA_SINK] [lrepeat 8 NBIASO] VSS]]]
 
 # error pair
 set y [mos_row $y [list [pair_row {A B B A A B B A}]]]
@@ -280,9 +301,17 @@ set y [mos_row $y [list [pair_row {B A A B B A A B}]]]
 # each is 8.585 um (51.51 um in all).
 set y [mos_row $y [list [list [pfet w 8.585 l 1 nf 6] [alternate 6 VDD REPLICA] [lrepeat 6 CMG] VDD]]]
 
-# mirror, halves crossed over two rows
-set y [mos_row $y [list [mirror_half 8 MIRROR] [mirror_half 7.6 CMG]]]
-set y [mos_row $y [list [mirror_half 7.6 CMG] [mirror_half 8 MIRROR]]]
+# Mirrors, halves crossed over two rows each. The fingers of the output into
+# the nfet mirror are 8.125 um, 1.6% over the diode's, to offset its drain
+# voltage, which sits 0.45 V lower.
+set y [mos_row $y [list [upper_half MIRROR_N DIODE_FOOT] [upper_half CMG SINK_FOOT]]]
+set y [mos_row $y [list [upper_half CMG SINK_FOOT] [upper_half MIRROR_N DIODE_FOOT]]]
+set y [mos_row $y [list [mirror_half nfet 4 4 DIODE_FOOT MIRROR_N] [mirror_half nfet 4 4 SINK_FOOT MIRROR_N]]]
+set y [mos_row $y [list [mirror_half nfet 4 4 SINK_FOOT MIRROR_N] [mirror_half nfet 4 4 DIODE_FOOT MIRROR_N]]]
+set y [mos_row $y [list [mirror_half pfet 8 4 MIRROR MIRROR] [mirror_half pfet 8 2 CMG MIRROR]]]
+set y [mos_row $y [list [mirror_half pfet 8 2 CMG MIRROR] [mirror_half pfet 8 4 MIRROR MIRROR]]]
+set y [mos_row $y [list [mirror_half pfet 8 4 MIRROR_B MIRROR_B] [mirror_half pfet 8.125 2 MIRROR_N MIRROR_B]]]
+set y [mos_row $y [list [mirror_half pfet 8.125 2 MIRROR_N MIRROR_B] [mirror_half pfet 8 4 MIRROR_B MIRROR_B]]]
 
 set right_edge [trunk_place [expr {$left_width + 1.0}]]
 foreach item $pending { track {*}$item }
@@ -296,7 +325,7 @@ foreach item $pending { track {*}$item }
 # The five extra heads put each extracted chain about 2.6% above the
 # schematic's single 216.24 um device.
 set column_x [expr {$right_edge + 2.4}]
-set right_nets {VSS SENSE OUTP OUTN CMG REPLICA}
+set right_nets {VSS SENSE OUTP OUTN REPLICA_RETURN REPLICA}
 foreach net $right_nets {
     set ty($net) [expr {-0.6 - [lsearch $right_nets $net] * $track_pitch}]
     set xs($net) {}
@@ -355,9 +384,9 @@ lassign [extent [cell_rects $shift locali]] sx1 sy1 sx2 sy2
 set cx [expr {$cx + $rx2 + $device_gap - $sx1}]
 set cy [expr {0.3 - $sy1}]
 place $shift $cx $cy
-rect metal1 [expr {$cx - 0.13}] [expr {$ty(CMG) - 0.16}] [expr {$cx + 0.13}] [expr {$cy - $py}]
-via1 $cx $ty(CMG)
-lappend xs(CMG) $cx
+rect metal1 [expr {$cx - 0.13}] [expr {$ty(REPLICA_RETURN) - 0.16}] [expr {$cx + 0.13}] [expr {$cy - $py}]
+via1 $cx $ty(REPLICA_RETURN)
+lappend xs(REPLICA_RETURN) $cx
 set x [expr {$cx + $sx2 + 0.5}]
 rect metal1 [expr {$cx + $px2 - 0.1}] [expr {$cy + $py - 0.2}] [expr {$x + 0.13}] [expr {$cy + $py + 0.2}]
 rect metal1 [expr {$x - 0.13}] [expr {$ty(REPLICA) - 0.16}] [expr {$x + 0.13}] [expr {$cy + $py + 0.2}]
@@ -421,7 +450,7 @@ foreach net $trunk_nets {
 rect metal3 [expr {$shield_x - 0.3}] [expr {$ty(VSS) - 0.3}] [expr {$shield_x + 0.3}] [lindex $span(SENSE) 3]
 via2 $shield_x $ty(VSS)
 
-foreach net {VDD VSS OUTP OUTN VCM NBIAS CMFB_EN CMG NBIASO} {
+foreach net {VDD VSS OUTP OUTN VCM NBIAS CMFB_EN RELEASE CMG NBIASO} {
     pin $net metal3 {*}$span($net)
 }
 

@@ -65,7 +65,7 @@ proc model::amplifier_deck {header netlist data} {
         "vsn       ainn   vref   dc 0 ac -0.5" \
         "xbias     vdd 0 pd ben nbias vcm                        baures_bias" \
         "xcore     vdd 0 ainp ainn outp outn nbias nbiaso cmg vcm  baures_core" \
-        "xcmfb     vdd 0 outp outn vcm nbias cen cmg nbiaso       baures_cmfb" \
+        "xcmfb     vdd 0 outp outn vcm nbias cen cen cmg nbiaso   baures_cmfb" \
         "xclamp    outp outn clamp 0                             baures_clamp" \
         "cwnb      nbias  0      150f" \
         "cwvc      vcm    0      50f"

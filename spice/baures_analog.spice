@@ -15,7 +15,8 @@ xbias     VDD VSS PD BIAS_EN NBIAS VCM                      baures_bias
 
 * amplifier and its common-mode loop
 xcore     VDD VSS BP BN AOUTP AOUTN NBIAS NBIASO CMGI VCM   baures_core
-xcmfb     VDD VSS OUTP OUTN VCM NBIAS CMFB_EN CMGO NBIASO   baures_cmfb
+xcmfb     VDD VSS OUTP OUTN VCM NBIAS CMFB_EN RELEASE CMGO NBIASO
++                                                           baures_cmfb
 xclamp    OUTP OUTN CLAMP VSS                               baures_clamp
 xshr      VDD VSS VBOOST RELEASE UNCLAMP CLAMP              baures_shift
 

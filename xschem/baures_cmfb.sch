@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2
 * ------------------------------------------------------------------------------
-* baures_cmfb.sch      output common-mode loop with replica preset
+* baures_cmfb.sch      output common-mode loop, replica preset until release
 * ------------------------------------------------------------------------------
 }
 G {}
@@ -12,14 +12,16 @@ T {Common-mode sense} -60 -520 0 0 0.4 0.4 {}
 T {100 kOhm a side: 2% of the differential load} -60 -480 0 0 0.25 0.25 {}
 T {50 fF across each resistor: keeps the sense node flat past the loop crossover} 380 -480 0 0 0.25 0.25 {}
 T {Error pair and replica sink} -60 -110 0 0 0.4 0.4 {}
-T {Error pair 32/1 in sixteen fingers on a 200 uA tail: area for its offset, and gm for the loop gain, which the replica diode on CMG holds low; on with CMFB_EN} -60 -80 0 0 0.25 0.25 {}
-T {Replica sink 43/0.5 on NBIASO: an eighth of the output tails, so the preset follows them as they ramp} 360 -50 0 0 0.25 0.25 {}
+T {Error pair 32/1 in sixteen fingers on a 200 uA tail: area for its offset. Both drains sit on pfet diodes,
+because CMG falls to 0.26 V at ss_cold_rc_low and a pair drain there would be in triode; on with CMFB_EN} -60 -80 0 0 0.25 0.25 {}
+T {Replica sink 43/0.5 on NBIASO: an eighth of the output tails, so the preset follows them as they ramp; switched off CMG at RELEASE} 360 -50 0 0 0.25 0.25 {}
 T {Error tail: four copies of the 100 uA bias diode} -60 220 0 0 0.25 0.25 {}
 T {Load gates} 760 -340 0 0 0.4 0.4 {}
 T {Replica of the output loads: 51.5/1, an eighth of one 384/1 load at an eighth of its current, trimmed for the error pair.
 Its low impedance lets CMG follow the output tails as NBIASO ramps. Before CMFB_EN it carries only the
-trickle, so the loads are off, and nothing holds CMG at VDD.} 760 -310 0 0 0.25 0.25 {}
-T {64/1 mirror in eight fingers: area for matching, 60.8/64 sets the preset share at CMG} 1360 -310 0 0 0.25 0.25 {}
+trickle, so the loads are off, and nothing holds CMG at VDD. It leaves CMG at RELEASE, which raises CMG's impedance and the DC loop gain.} 760 -310 0 0 0.25 0.25 {}
+T {64/1 diode in eight fingers, 32/1 output in four of the same width: area for matching, and half the pair current
+on CMG, which holds the loop crossover near 30 MHz} 1360 -310 0 0 0.25 0.25 {}
 T {Loop compensation} 1360 -640 0 0 0.4 0.4 {}
 T {0.2 pF from CMG to each output: Miller on the load gates, over 80 degrees of margin at every corner.
 The two cancel for the differential signal, which sees them as part of its output capacitance.} 1360 -610 0 0 0.25 0.25 {}
@@ -36,6 +38,7 @@ C {devices/ipin.sym} -300 -300 0 0 {name=p4 lab=OUTN}
 C {devices/ipin.sym} -300 -270 0 0 {name=p5 lab=VCM}
 C {devices/ipin.sym} -300 -240 0 0 {name=p6 lab=NBIAS}
 C {devices/ipin.sym} -300 -180 0 0 {name=p8 lab=CMFB_EN}
+C {devices/ipin.sym} -300 -160 0 0 {name=p11 lab=RELEASE}
 C {devices/opin.sym} -300 -140 0 0 {name=p9 lab=CMG}
 C {devices/opin.sym} -300 -110 0 0 {name=p10 lab=NBIASO}
 
@@ -100,7 +103,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l15 lab=CMG}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l15 lab=MIRROR_B}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l16 lab=VCM}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l17 lab=TAIL_A}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l18 lab=VSS}
@@ -158,7 +161,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l27 lab=CMG}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l27 lab=REPLICA_SINK}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l28 lab=NBIASO}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l30 lab=VSS}
@@ -300,8 +303,8 @@ C {devices/lab_pin.sym} 1420 -200 0 1 {name=l86 lab=VDD}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=M20
 L=1
-W=60.8
-nf=8
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -414,7 +417,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 900 -130 0 0 {name=l220 lab=REPLICA}
-C {devices/lab_pin.sym} 900 -70 0 0 {name=l221 lab=CMG}
+C {devices/lab_pin.sym} 900 -70 0 0 {name=l221 lab=REPLICA_RETURN}
 C {devices/lab_pin.sym} 880 -100 0 0 {name=l222 lab=VSS}
 T {2.7 kOhm: drops the replica's drain to about VCM, so it sees the loads' drain-source voltage} 940 -100 0 0 0.25 0.25 {}
 
@@ -432,8 +435,211 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -90 0 0 {name=l230 lab=CMG}
+C {devices/lab_pin.sym} 1020 -90 0 0 {name=l230 lab=REPLICA_SINK}
 C {devices/lab_pin.sym} 980 -60 0 0 {name=l231 lab=NBIAS}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l232 lab=VSS}
 C {devices/lab_pin.sym} 1020 -60 0 1 {name=l233 lab=VSS}
-T {Trickle sink 0.5/2, about 1 uA from bias_en: starts CMG down from VDD before CMFB_EN and keeps the replica conducting} 1060 -40 0 0 0.2 0.2 {}
+T {Trickle sink 0.5/2, about 1 uA from bias_en: starts CMG down from VDD before CMFB_EN and keeps the replica conducting.
+It leaves CMG with the replica sink, because 1 uA on CMG would be about 1.5 mV of offset after release.} 1060 -40 0 0 0.2 0.2 {}
+
+T {Mirrors onto CMG} 1360 -1000 0 0 0.4 0.4 {}
+T {M2 side: a 64/1 diode like M19 and a 32.5/1 output into the nfet mirror, so CMG has no pair drain on it.
+The extra 1.6% offsets the output's lower drain-source voltage, which is 0.45 V under the diode's.} 1360 -970 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -880 0 0 {name=M27
+L=1
+W=64
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -910 0 0 {name=l300 lab=VDD}
+C {devices/lab_pin.sym} 1380 -880 0 0 {name=l301 lab=MIRROR_B}
+C {devices/lab_pin.sym} 1420 -850 0 0 {name=l302 lab=MIRROR_B}
+C {devices/lab_pin.sym} 1420 -880 0 1 {name=l303 lab=VDD}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -880 0 0 {name=M28
+L=1
+W=32.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -910 0 0 {name=l304 lab=VDD}
+C {devices/lab_pin.sym} 1580 -880 0 0 {name=l305 lab=MIRROR_B}
+C {devices/lab_pin.sym} 1620 -850 0 0 {name=l306 lab=MIRROR_N}
+C {devices/lab_pin.sym} 1620 -880 0 1 {name=l307 lab=VDD}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -740 0 0 {name=M29
+L=1
+W=32
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -770 0 0 {name=l308 lab=DIODE_FOOT}
+C {devices/lab_pin.sym} 1380 -740 0 0 {name=l309 lab=MIRROR_N}
+C {devices/lab_pin.sym} 1420 -710 0 0 {name=l310 lab=VSS}
+C {devices/lab_pin.sym} 1420 -740 0 1 {name=l311 lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -740 0 0 {name=M30
+L=1
+W=32
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -770 0 0 {name=l312 lab=SINK_FOOT}
+C {devices/lab_pin.sym} 1580 -740 0 0 {name=l313 lab=MIRROR_N}
+C {devices/lab_pin.sym} 1620 -710 0 0 {name=l314 lab=VSS}
+C {devices/lab_pin.sym} 1620 -740 0 1 {name=l315 lab=VSS}
+T {nfet mirror 32/1 under 128/0.5, both with their gates on MIRROR_N: the wide upper device holds the lower
+one near 85 mV at either drain voltage, so the mirror keeps its ratio with its output at CMG = 0.26 V} 1660 -700 0 0 0.25 0.25 {}
+
+T {Release switches} 760 -1000 0 0 0.4 0.4 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 800 -880 0 0 {name=M31
+L=0.15
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -910 0 0 {name=l316 lab=CMG}
+C {devices/lab_pin.sym} 780 -880 0 0 {name=l317 lab=RELEASE_B}
+C {devices/lab_pin.sym} 820 -850 0 0 {name=l318 lab=REPLICA_RETURN}
+C {devices/lab_pin.sym} 820 -880 0 1 {name=l319 lab=VSS}
+T {Replica switch 20/0.15 in series with R3: about 7 mV, which only moves the replica drain} 860 -840 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 800 -740 0 0 {name=M32
+L=0.15
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -770 0 0 {name=l320 lab=CMG}
+C {devices/lab_pin.sym} 780 -740 0 0 {name=l321 lab=RELEASE_B}
+C {devices/lab_pin.sym} 820 -710 0 0 {name=l322 lab=REPLICA_SINK}
+C {devices/lab_pin.sym} 820 -740 0 1 {name=l323 lab=VSS}
+T {Sink switch 20/0.15 at the drain of M5: its drop leaves the sink current as it is.
+Both switches have 1.3 V of gate drive, because CMG sits low, and turn off at RELEASE.} 860 -700 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -620 0 0 {name=M33
+L=0.25
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -650 0 0 {name=l324 lab=VDD}
+C {devices/lab_pin.sym} 980 -620 0 0 {name=l325 lab=RELEASE}
+C {devices/lab_pin.sym} 1020 -590 0 0 {name=l326 lab=RELEASE_B}
+C {devices/lab_pin.sym} 1020 -620 0 1 {name=l327 lab=VDD}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -520 0 0 {name=M34
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -550 0 0 {name=l328 lab=RELEASE_B}
+C {devices/lab_pin.sym} 980 -520 0 0 {name=l329 lab=RELEASE}
+C {devices/lab_pin.sym} 1020 -490 0 0 {name=l330 lab=VSS}
+C {devices/lab_pin.sym} 1020 -520 0 1 {name=l331 lab=VSS}
+T {Release inverter, minimum size} 1060 -480 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -880 0 0 {name=M35
+L=0.5
+W=128
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -910 0 0 {name=l400 lab=MIRROR_N}
+C {devices/lab_pin.sym} 1780 -880 0 0 {name=l401 lab=MIRROR_N}
+C {devices/lab_pin.sym} 1820 -850 0 0 {name=l402 lab=DIODE_FOOT}
+C {devices/lab_pin.sym} 1820 -880 0 1 {name=l403 lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -880 0 0 {name=M36
+L=0.5
+W=128
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -910 0 0 {name=l404 lab=CMG}
+C {devices/lab_pin.sym} 1980 -880 0 0 {name=l405 lab=MIRROR_N}
+C {devices/lab_pin.sym} 2020 -850 0 0 {name=l406 lab=SINK_FOOT}
+C {devices/lab_pin.sym} 2020 -880 0 1 {name=l407 lab=VSS}

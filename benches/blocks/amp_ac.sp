@@ -25,7 +25,7 @@ xdiode    nbias  nbias  0  0  sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4
 * ------------------------------------------------------------------ amplifier
 * vamp carries the core and CMFB current only
 xcore     vdda 0 bp bn outp outn nbias nbiaso cmg vcm           baures_core
-xcmfb     vdda 0 outp outn vcm nbias cen cmg nbiaso  baures_cmfb
+xcmfb     vdda 0 outp outn vcm nbias cen cen cmg nbiaso  baures_cmfb
 xclamp    outp outn clamp 0                           baures_clamp
 
 * ------------------------------------------------------------------ resonator network

@@ -23,7 +23,7 @@ xdiode    nbias  nbias  0  0  sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4
 
 * ------------------------------------------------------------------ amplifier
 xcore     vdd 0 bp bn outp outn nbias nbiaso cmgi vcm           baures_core
-xcmfb     vdd 0 outp outn vcm nbias cen cmgo nbiaso  baures_cmfb
+xcmfb     vdd 0 outp outn vcm nbias cen cen cmgo nbiaso  baures_cmfb
 xclamp    outp outn clamp 0                           baures_clamp
 
 * Tian probe between the CMFB output and the load gates

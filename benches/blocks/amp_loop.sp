@@ -24,7 +24,7 @@ xdiode    nbias  nbias  0  0  sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4
 
 * ------------------------------------------------------------------ amplifier
 xcore     vdd 0 bp bn aoutp aoutn nbias nbiaso cmg vcm          baures_core
-xcmfb     vdd 0 outp outn vcm nbias cen cmg nbiaso  baures_cmfb
+xcmfb     vdd 0 outp outn vcm nbias cen cen cmg nbiaso  baures_cmfb
 xclamp    outp outn clamp 0                           baures_clamp
 
 * Tian probes between the amplifier (aout) and all it drives (out)

@@ -24,7 +24,7 @@ vinn      inn    vcm    0
 vin       inp    inn    dc 0 ac 1
 
 xcore     vdd 0 inp inn outp outn nbias nbiaso cmg vcm          baures_core
-xcmfb     vdd 0 outp outn vcm nbias cen cmg nbiaso  baures_cmfb
+xcmfb     vdd 0 outp outn vcm nbias cen cen cmg nbiaso  baures_cmfb
 xclamp    outp outn clamp 0                           baures_clamp
 
 xrlp      outp   vcm    0  sky130_fd_pr__res_high_po W=1 L=29.6
