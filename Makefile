@@ -184,7 +184,7 @@ seq_flow:
 	tclsh scripts/seq_flow.tcl
 
 # ------------------------------------------------------------------------------
-# Model against transistors over the 32 codes, outside CI
+# Model against transistors over both bands and the 32 codes, outside CI
 # ------------------------------------------------------------------------------
 
 .PHONY: model_sweep

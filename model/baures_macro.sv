@@ -12,6 +12,7 @@ module baures_macro (
     output real        OUTP,
     output real        OUTN,
     input  logic [4:0] CODE,
+    input  logic       BAND,
     input  logic       PD,
     input  logic       CLK,
     output logic       READY
@@ -42,6 +43,7 @@ module baures_macro (
         .OUTP    (OUTP),
         .OUTN    (OUTN),
         .CODE    (CODE),
+        .BAND    (BAND),
         .PD      (PD),
         .BIAS_EN (BIAS_EN),
         .CMFB_EN (CMFB_EN),

@@ -18,14 +18,17 @@ module baures_model #(
     output real        OUTP,
     output real        OUTN,
     input  logic [4:0] CODE,
+    input  logic       BAND,
     input  logic       PD,
     input  logic       BIAS_EN,
     input  logic       CMFB_EN,
     input  logic       RELEASE
 );
 
-    localparam real STEP  = STEP_NS * 1e-9;
-    localparam int  CODES = 32;
+    localparam real STEP     = STEP_NS * 1e-9;
+    localparam int  CODES    = 32;
+    localparam int  BANDS    = 2;
+    localparam int  SETTINGS = BANDS * CODES;
 
     // -------------------------------------------------------------------------
     // Parameters
@@ -34,8 +37,8 @@ module baures_model #(
     // The defaults are the parameter file of the tt model bench run that the
     // model sweep table records (make model_sweep), made on the extracted
     // core, bias and CMFB. Their bank is a straight line through its codes 0
-    // and 31. A file given as +baures_params=FILE replaces all of them and
-    // must name every one.
+    // and 31 in each band. A file given as +baures_params=FILE replaces all
+    // of them and must name every one.
 
     // supply
     real vdd            = 1.8;
@@ -78,11 +81,22 @@ module baures_model #(
     // clamp across the outputs, on
     real clamp_res      = 158.31;
 
-    // bank by code: series capacitance, and the capacitance to ground that
-    // its NODE (switch) and COMMON (plate) sides add
-    real bank_series [CODES];
-    real bank_node   [CODES];
-    real bank_common [CODES];
+    // bank by setting, band * 32 + code: series capacitance, and the
+    // capacitance to ground that its NODE (switch) and COMMON (plate) sides add
+    real bank_series [SETTINGS];
+    real bank_node   [SETTINGS];
+    real bank_common [SETTINGS];
+
+    // default bank: fixed part, band capacitor and one unit
+    localparam real SERIES_FIXED = 2.2687e-12;
+    localparam real SERIES_BAND  = 7.4884e-13;
+    localparam real SERIES_UNIT  = 4.177e-14;
+    localparam real NODE_FIXED   = 6.1517e-14;
+    localparam real NODE_BAND    = 9.3139e-14;
+    localparam real NODE_UNIT    = 5.3041e-15;
+    localparam real COMMON_FIXED = 1.0454e-13;
+    localparam real COMMON_BAND  = -2.9721e-14;
+    localparam real COMMON_UNIT  = -2.4136e-15;
 
     // Wake-up of the output common mode. The bias rises to 1% in
     // BIAS_SETTLE, as the bias block alone does (note on bias settling). The
@@ -112,16 +126,24 @@ module baures_model #(
         return value != value;
     endfunction
 
-    function automatic int code_suffix(string name, string prefix);
+    // Setting of a bank name PREFIX band_B_code_C, or -1. The digits are
+    // read by hand because $sscanf takes an underscore as part of a number.
+    // The name must be written back exactly, so a leading zero or a trailing
+    // word is refused.
+    function automatic int setting_suffix(string name, string prefix);
+        int band;
         int code;
-        if (name.len() <= prefix.len() || name.len() > prefix.len() + 2) return -1;
-        if (name.substr(0, prefix.len() - 1) != prefix) return -1;
+        if (name.len() <= prefix.len() || name.substr(0, prefix.len() - 1) != prefix) return -1;
+        if (name.len() < prefix.len() + 12) return -1;
+        band = name[prefix.len() + 5] - "0";
         code = 0;
-        for (int k = prefix.len(); k < name.len(); k++) begin
+        for (int k = prefix.len() + 12; k < name.len() && k < prefix.len() + 14; k++) begin
             if (name[k] < "0" || name[k] > "9") return -1;
             code = 10 * code + (name[k] - "0");
         end
-        return code < CODES ? code : -1;
+        if (band < 0 || band >= BANDS || code >= CODES) return -1;
+        if ($sformatf("%sband_%0d_code_%0d", prefix, band, code) != name) return -1;
+        return band * CODES + code;
     endfunction
 
     task automatic clear_parameters();
@@ -133,10 +155,10 @@ module baures_model #(
         r_dac   = UNSET;  r_load  = UNSET;
         wire_a  = UNSET;  wire_b  = UNSET;  wire_out = UNSET;
         clamp_res = UNSET;
-        for (int code = 0; code < CODES; code++) begin
-            bank_series[code] = UNSET;
-            bank_node[code]   = UNSET;
-            bank_common[code] = UNSET;
+        for (int setting = 0; setting < SETTINGS; setting++) begin
+            bank_series[setting] = UNSET;
+            bank_node[setting]   = UNSET;
+            bank_common[setting] = UNSET;
         end
     endtask
 
@@ -145,9 +167,9 @@ module baures_model #(
         int series;
         int node;
         int common;
-        series = code_suffix(name, "bank_series_");
-        node   = code_suffix(name, "bank_node_");
-        common = code_suffix(name, "bank_common_");
+        series = setting_suffix(name, "bank_series_");
+        node   = setting_suffix(name, "bank_node_");
+        common = setting_suffix(name, "bank_common_");
         if      (name == "vdd")       begin if (!unset(vdd))       return 2; vdd       = value; end
         else if (name == "a1")        begin if (!unset(a1))        return 2; a1        = value; end
         else if (name == "a2")        begin if (!unset(a2))        return 2; a2        = value; end
@@ -220,20 +242,23 @@ module baures_model #(
         require(path, "r_dac", r_dac);  require(path, "r_load", r_load);
         require(path, "wire_a", wire_a);    require(path, "wire_b", wire_b);    require(path, "wire_out", wire_out);
         require(path, "clamp_res", clamp_res);
-        for (int code = 0; code < CODES; code++) begin
-            require(path, $sformatf("bank_series_%0d", code), bank_series[code]);
-            require(path, $sformatf("bank_node_%0d", code),   bank_node[code]);
-            require(path, $sformatf("bank_common_%0d", code), bank_common[code]);
+        for (int setting = 0; setting < SETTINGS; setting++) begin
+            require(path, $sformatf("bank_series_band_%0d_code_%0d", setting / CODES, setting % CODES),
+                    bank_series[setting]);
+            require(path, $sformatf("bank_node_band_%0d_code_%0d", setting / CODES, setting % CODES),
+                    bank_node[setting]);
+            require(path, $sformatf("bank_common_band_%0d_code_%0d", setting / CODES, setting % CODES),
+                    bank_common[setting]);
         end
     endtask
 
     string parameter_file;
 
     initial begin
-        for (int code = 0; code < CODES; code++) begin
-            bank_series[code] = 2.4402e-12 + code * 4.96e-14;
-            bank_node[code]   = 3.9119e-14 + code * 5.3041e-15;
-            bank_common[code] = 7.5682e-14 - code * 2.4413e-15;
+        for (int setting = 0; setting < SETTINGS; setting++) begin
+            bank_series[setting] = SERIES_FIXED + (setting / CODES) * SERIES_BAND + (setting % CODES) * SERIES_UNIT;
+            bank_node[setting]   = NODE_FIXED   + (setting / CODES) * NODE_BAND   + (setting % CODES) * NODE_UNIT;
+            bank_common[setting] = COMMON_FIXED + (setting / CODES) * COMMON_BAND + (setting % CODES) * COMMON_UNIT;
         end
         if ($value$plusargs("baures_params=%s", parameter_file)) read_parameters(parameter_file);
     end
@@ -288,6 +313,7 @@ module baures_model #(
     real l_aa, l_ab, l_ao, l_ba, l_bb, l_bo, l_oa, l_ob, l_oo;
     real right_a, right_b, right_out, det;
     real k;
+    int  active;
 
     // -------------------------------------------------------------------------
     // Amplifier
@@ -336,12 +362,21 @@ module baures_model #(
         bias_level = bias_on  + (bias_level - bias_on)  * $exp(-STEP * $ln(100.0) / BIAS_SETTLE);
         tail_level = tails_on + (tail_level - tails_on) * $exp(-STEP * $ln(100.0) / TAIL_RAMP);
 
-        // elements at the code
-        c1         = bank_series[CODE];
-        c2         = bank_series[CODE];
-        ground_a   = 2.0 * bank_common[CODE] + wire_a;
-        ground_b   = bank_node[CODE] + wire_b + in_cap;
-        ground_out = bank_node[CODE] + wire_out + out_cap;
+        // elements at the setting; an unknown band or code gives NaN
+        active = (BAND === 1'b1 ? CODES : 0) + CODE;
+        if ((BAND !== 1'b0 && BAND !== 1'b1) || $isunknown(CODE)) begin
+            c1 = UNSET;
+            c2 = UNSET;
+            ground_a = UNSET;
+            ground_b = UNSET;
+            ground_out = UNSET;
+        end else begin
+            c1         = bank_series[active];
+            c2         = bank_series[active];
+            ground_a   = 2.0 * bank_common[active] + wire_a;
+            ground_b   = bank_node[active] + wire_b + in_cap;
+            ground_out = bank_node[active] + wire_out + out_cap;
+        end
         g1         = 1.0 / r1;
         g2         = 1.0 / r2;
         gq         = 1.0 / rq;

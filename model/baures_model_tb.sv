@@ -28,6 +28,7 @@ module baures_model_tb;
     real        INP, INN;
     real        OUTP, OUTN, SUMP, SUMN;
     logic [4:0] CODE;
+    logic       BAND;
     logic       PD      = 1'b0;
     logic       BIAS_EN = 1'b1;
     logic       CMFB_EN = 1'b1;
@@ -41,6 +42,7 @@ module baures_model_tb;
         .OUTP    (OUTP),
         .OUTN    (OUTN),
         .CODE    (CODE),
+        .BAND    (BAND),
         .PD      (PD),
         .BIAS_EN (BIAS_EN),
         .CMFB_EN (CMFB_EN),
@@ -50,6 +52,7 @@ module baures_model_tb;
     string stimulus;
     string path;
     int    code;
+    int    band;
     int    handle;
     real   settle;
     real   start;
@@ -90,8 +93,15 @@ module baures_model_tb;
         if (!$value$plusargs("samples=%s", path)) $fatal(1, "baures_model_tb: give +samples=FILE");
         if (!$value$plusargs("code=%d", code)) code = 16;
         if (code < 0 || code > 31) $fatal(1, "baures_model_tb: code %0d is out of range", code);
+        if (!$value$plusargs("band=%d", band)) band = 0;
+        if (band < 0 || band > 1) $fatal(1, "baures_model_tb: band %0d is out of range", band);
         if (!$value$plusargs("settle_ns=%f", settle)) settle = 6000.0;
         CODE = code[4:0];
+        BAND = band[0];
+        #0;
+        $display("bank at band %0d, code %0d: series %.5e node %.5e common %.5e", band, code,
+                 dut.bank_series[band * 32 + code], dut.bank_node[band * 32 + code],
+                 dut.bank_common[band * 32 + code]);
 
         if (stimulus == "tone") begin
             start  = settle;
@@ -107,7 +117,7 @@ module baures_model_tb;
         #(start + STEP_NS / 4);
         handle = $fopen(path, "w");
         if (handle == 0) $fatal(1, "baures_model_tb: cannot write %s", path);
-        $fdisplay(handle, "# baures_model_tb %s, code %0d", stimulus, code);
+        $fdisplay(handle, "# baures_model_tb %s, band %0d, code %0d", stimulus, band, code);
         $fdisplay(handle, "# time_s in_v b_v out_v");
         peak = 0.0;
         quiet = 1'b0;

@@ -6,10 +6,10 @@
 # usage: tclsh scripts/model.tcl      run under the sign-off tool
 #
 # At one corner the script simulates the amplifier alone, the network's
-# resistors, the bank at every code, the load resistors and the clamp, writes
-# the model's parameters to baures_model.par in $SIGNOFF_DIR, runs the model
-# with a 10 MHz tone and with a pulse at code 16, and runs the transistor
-# loaded gain of benches/loaded_ac.sp.
+# resistors, the bank at every code of both bands, the load resistors and the
+# clamp, writes the model's parameters to baures_model.par in $SIGNOFF_DIR,
+# runs the model with a 10 MHz tone and with a pulse at BAND low, code 16, and
+# runs the transistor loaded gain of benches/loaded_ac.sp.
 #
 # The amplifier is simulated alone, with nothing on its outputs but its own
 # CMFB and clamp, because the model adds the network itself: a fit on the
@@ -21,7 +21,9 @@ source [file join [file dirname [info script]] stage_fit.tcl]
 namespace eval model {
     variable root       [file normalize [file join [file dirname [info script]] ..]]
     variable codes      32
+    variable bands      2
     variable code       16
+    variable band       0
     variable tone_hz    10e6
     variable pi         [expr {acos(-1.0)}]
 
@@ -123,8 +125,9 @@ proc model::amplifier_deck {header netlist data} {
     return [join $lines "\n"]
 }
 
-# Switch and keeper gates of one bank at a code, S0 to S4 then K0 to K4
-proc model::bank_gates {code} {
+# Switch and keeper gates of one bank at a setting, S0 to S4, K0 to K4, then
+# SB and KB
+proc model::bank_gates {band code} {
     set switches {}
     set keepers {}
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -136,17 +139,25 @@ proc model::bank_gates {code} {
             lappend keepers kg
         }
     }
-    return [concat $switches $keepers]
+    set band_gates [expr {$band ? {hi 0} : {0 kg}}]
+    return [concat $switches $keepers $band_gates]
 }
 
-# Passives at 10 MHz: the bank at every code with its switch gates on the
-# level that the boost replica holds at code 16, the network's resistors,
-# a load resistor and the clamp, on.
+# Suffix of a bank parameter at a setting
+proc model::setting {band code} {
+    return "band_${band}_code_$code"
+}
+
+# Passives at 10 MHz: the bank at every code of both bands with its switch
+# gates on the level that the boost replica holds at BAND low, code 16, the
+# network's resistors, a load resistor and the clamp, on.
 proc model::passive_deck {header netlist root} {
     variable codes
+    variable bands
     set lines [title_and_includes "Baures model, passives" $header $netlist]
     lappend lines \
         ".param code=16" \
+        ".param band=0" \
         ".include $root/benches/lib/boost_replica.sp" \
         "vdd       vdd    0      {vdd}" \
         "vcm       vcm    0      {0.6*vdd}" \
@@ -157,17 +168,21 @@ proc model::passive_deck {header netlist root} {
         "vc2       code2  0      0" \
         "vc3       code3  0      0" \
         "vc4       code4  0      {vdd}" \
+        "vband     band   0      0" \
         "" \
         "* bank: COMMON driven with NODE sensed, then NODE driven with COMMON sensed"
-    for {set code 0} {$code < $codes} {incr code} {
-        set gates [bank_gates $code]
-        lappend lines \
-            "vac$code ac$code vcm dc 0 ac 1" \
-            "vbc$code bc$code vcm 0" \
-            "xcs$code ac$code bc$code vcm 0 $gates baures_bank" \
-            "vnn$code nn$code vcm dc 0 ac 1" \
-            "vcn$code cn$code vcm 0" \
-            "xns$code cn$code nn$code vcm 0 $gates baures_bank"
+    for {set band 0} {$band < $bands} {incr band} {
+        for {set code 0} {$code < $codes} {incr code} {
+            set gates [bank_gates $band $code]
+            set at b${band}c$code
+            lappend lines \
+                "vac$at ac$at vcm dc 0 ac 1" \
+                "vbc$at bc$at vcm 0" \
+                "xcs$at ac$at bc$at vcm 0 $gates baures_bank" \
+                "vnn$at nn$at vcm dc 0 ac 1" \
+                "vcn$at cn$at vcm 0" \
+                "xns$at cn$at nn$at vcm 0 $gates baures_bank"
+        }
     }
     lappend lines \
         "" \
@@ -193,9 +208,15 @@ proc model::passive_deck {header netlist root} {
         "xclamp kd ks hi 0 baures_clamp" \
         "" \
         ".save v(rboost) i(vs1) i(vs2) i(vsq) i(vsl) i(vks)"
-    set saves {}
-    for {set code 0} {$code < $codes} {incr code} {lappend saves "i(vac$code) i(vbc$code) i(vnn$code) i(vcn$code)"}
-    lappend lines ".save [join $saves { }]" \
+    for {set band 0} {$band < $bands} {incr band} {
+        set saves {}
+        for {set code 0} {$code < $codes} {incr code} {
+            set at b${band}c$code
+            lappend saves "i(vac$at) i(vbc$at) i(vnn$at) i(vcn$at)"
+        }
+        lappend lines ".save [join $saves { }]"
+    }
+    lappend lines \
         ".control" \
         "set num_threads=1" \
         "" \
@@ -207,14 +228,18 @@ proc model::passive_deck {header netlist root} {
         "" \
         "ac lin 1 10e6 10e6" \
         "let w = 2 * pi * 10e6"
-    for {set code 0} {$code < $codes} {incr code} {
-        lappend lines \
-            "let series = imag(i(vbc$code)) / w" \
-            "let common = imag(-i(vac$code)) / w - series" \
-            "let node = imag(-i(vnn$code)) / w - imag(i(vcn$code)) / w" \
-            "echo \"bank_series_$code = \$&series\"" \
-            "echo \"bank_common_$code = \$&common\"" \
-            "echo \"bank_node_$code = \$&node\""
+    for {set band 0} {$band < $bands} {incr band} {
+        for {set code 0} {$code < $codes} {incr code} {
+            set at b${band}c$code
+            set suffix [setting $band $code]
+            lappend lines \
+                "let series = imag(i(vbc$at)) / w" \
+                "let common = imag(-i(vac$at)) / w - series" \
+                "let node = imag(-i(vnn$at)) / w - imag(i(vcn$at)) / w" \
+                "echo \"bank_series_$suffix = \$&series\"" \
+                "echo \"bank_common_$suffix = \$&common\"" \
+                "echo \"bank_node_$suffix = \$&node\""
+        }
     }
     foreach {name source} {r1 vs1 r2 vs2 rq vsq r_load vsl clamp_res vks} {
         lappend lines "let resistance = 1 / real(i($source))" "echo \"$name = \$&resistance\""
@@ -269,6 +294,11 @@ proc model::figures {text names} {
         dict set result $name $value
     }
     return $result
+}
+
+# Bank figures of the passive run at all 64 settings
+proc model::bank_figures {text} {
+    figures $text [lsearch -all -inline -glob [parameter_names] bank_*]
 }
 
 # Wire loads of nodes A, B and the output, from the resonator's netlist
@@ -468,10 +498,14 @@ proc model::amplifier_parameters {path} {
 
 proc model::parameter_names {} {
     variable codes
+    variable bands
     set names {vdd a1 a2 a3 a4 f1 f2 f3 tau1 tau2 tau3 out_res out_cap in_cap in_cond
                r1 r2 rq r_dac r_load wire_a wire_b wire_out clamp_res}
-    for {set code 0} {$code < $codes} {incr code} {
-        lappend names bank_series_$code bank_node_$code bank_common_$code
+    for {set band 0} {$band < $bands} {incr band} {
+        for {set code 0} {$code < $codes} {incr code} {
+            set suffix [setting $band $code]
+            lappend names bank_series_$suffix bank_node_$suffix bank_common_$suffix
+        }
     }
     return $names
 }
@@ -483,7 +517,7 @@ proc model::parameter_text {parameters header} {
         if {![dict exists $parameters $name]} {error "no parameter $name"}
         set value [dict get $parameters $name]
         if {![string is double -strict $value]} {error "parameter $name: '$value' is not a number"}
-        lappend lines [format "%-16s %.7g" $name $value]
+        lappend lines [format "%-28s %.7g" $name $value]
     }
     return "[join $lines "\n"]\n"
 }
@@ -524,12 +558,12 @@ proc model::compile {image folder} {
 }
 
 # One run of the model bench; returns the samples' path
-proc model::run_model {image parameters stimulus code folder} {
-    set samples [file join $folder model_${stimulus}_c$code.dat]
-    set log [file join $folder model_${stimulus}_c$code.log]
+proc model::run_model {image parameters stimulus band code folder} {
+    set samples [file join $folder model_${stimulus}_b${band}c$code.dat]
+    set log [file join $folder model_${stimulus}_b${band}c$code.log]
     file delete $samples
-    if {[catch {exec vvp -n $image +baures_params=$parameters +stimulus=$stimulus +code=$code \
-                    +samples=$samples > $log 2>@1} message]} {
+    if {[catch {exec vvp -n $image +baures_params=$parameters +stimulus=$stimulus +band=$band \
+                    +code=$code +samples=$samples > $log 2>@1} message]} {
         error "vvp failed: $message (see $log)"
     }
     if {[string first "BAURES_MODEL_DONE $stimulus" [slurp $log]] < 0} {error "the model run did not finish (see $log)"}
@@ -544,6 +578,7 @@ proc model::f0_mhz {samples} {
 proc model::simulate {} {
     variable root
     variable code
+    variable band
     variable tone_hz
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
         if {![info exists ::env($name)]} {error "$name is not set: run under the sign-off tool"}
@@ -562,9 +597,7 @@ proc model::simulate {} {
     # passives
     write_file [file join $folder model_passives.sp] [passive_deck $header $netlist $root]
     set text [ngspice [file join $folder model_passives.sp] [file join $folder model_passives.log]]
-    set names [lsearch -all -inline -glob [parameter_names] bank_*]
-    lappend names r1 r2 rq r_load clamp_res vboost
-    set passives [figures $text $names]
+    set passives [dict merge [bank_figures $text] [figures $text {r1 r2 rq r_load clamp_res vboost}]]
     dict set passives r_dac [dict get $passives r_load]
     set parameters [dict merge $parameters $passives \
         [wire_loads [file join $root spice baures_resonator.spice]]]
@@ -577,8 +610,8 @@ proc model::simulate {} {
     # model
     set image [file join $folder baures_model.vvp]
     compile $image $folder
-    lassign [tone_gain [samples [run_model $image $path tone $code $folder]] $tone_hz] model_gain model_phase
-    set model_f0 [f0_mhz [run_model $image $path pulse $code $folder]]
+    lassign [tone_gain [samples [run_model $image $path tone $band $code $folder]] $tone_hz] model_gain model_phase
+    set model_f0 [f0_mhz [run_model $image $path pulse $band $code $folder]]
 
     # transistors
     write_file [file join $folder model_loaded.sp] [loaded_deck $header $netlist $root]
@@ -598,7 +631,9 @@ proc model::simulate {} {
     puts [format "out_res_kohm = %.4g" [expr {[dict get $parameters out_res] / 1e3}]]
     puts [format "out_cap_pf = %.4g" [expr {[dict get $parameters out_cap] * 1e12}]]
     puts [format "in_cap_pf = %.4g" [expr {[dict get $parameters in_cap] * 1e12}]]
-    puts [format "bank_c%d_pf = %.4g" $code [expr {[dict get $parameters bank_series_$code] * 1e12}]]
+    puts [format "bank_c%d_pf = %.4g" $code [expr {[dict get $parameters bank_series_[setting $band $code]] * 1e12}]]
+    puts [format "band_cap_pf = %.4g" [expr {([dict get $parameters bank_series_[setting 1 $code]]
+        - [dict get $parameters bank_series_[setting 0 $code]]) * 1e12}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

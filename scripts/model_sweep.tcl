@@ -1,14 +1,14 @@
 #!/usr/bin/env tclsh
 # ------------------------------------------------------------------------------
-# model_sweep.tcl   model against transistors over the 32 codes
+# model_sweep.tcl   model against transistors over both bands and 32 codes
 # ------------------------------------------------------------------------------
 #
 # usage: tclsh scripts/model_sweep.tcl             (make model_sweep)
 #        tclsh scripts/model_sweep.tcl --saved     tables and plot from the last run
 #
 # The model bench and the trim search run at every corner through signoff,
-# and the model then runs its pulse at every code on the parameters of its
-# own bench. The script writes doc/model_sweep_table.rst and
+# and the model then runs its pulse at every code of both bands on the
+# parameters of its own bench. The script writes doc/model_sweep_table.rst and
 # doc/baures_f0_code.png.
 
 set here [file dirname [file normalize [info script]]]
@@ -19,7 +19,7 @@ source [file join $here tune.tcl]
 namespace eval sweep_model {
     variable root    [file dirname [file dirname [file normalize [info script]]]]
     variable folder  build/model_sweep
-    variable corners {tt ss_cold ff_hot}
+    variable corners {tt ss_cold ff_hot_lv ss_cold_rc_low ff_hot_rc_high}
     variable jobs    2
 
     # The model's centre frequency is held to the specification's 1% of
@@ -55,7 +55,17 @@ proc sweep_model::signoff_runs {saved} {
     return [list $text [lindex $found 1]]
 }
 
-# Model pulses at every code, two at a time. Returns code -> path or error.
+# Settings in the trim search's order, {band code}
+proc sweep_model::settings {} {
+    set result {}
+    for {set band 0} {$band < $model::bands} {incr band} {
+        for {set code 0} {$code < $model::codes} {incr code} {lappend result [list $band $code]}
+    }
+    return $result
+}
+
+# Model pulses at every setting, two at a time. Returns {band code} -> path
+# or error.
 proc sweep_model::pulses {image parameters corner} {
     variable folder
     variable jobs
@@ -63,19 +73,19 @@ proc sweep_model::pulses {image parameters corner} {
     variable outcome
     set work [file join $folder $corner]
     file mkdir $work
-    set waiting {}
-    for {set code 0} {$code < $model::codes} {incr code} {lappend waiting $code}
+    set waiting [settings]
     set running 0
     array unset outcome
     while {[llength $waiting] || $running} {
         while {$running < $jobs && [llength $waiting]} {
-            set code [lindex $waiting 0]
+            set setting [lindex $waiting 0]
             set waiting [lrange $waiting 1 end]
-            set samples [file join $work pulse_c$code.dat]
+            lassign $setting band code
+            set samples [file join $work pulse_b${band}c$code.dat]
             file delete $samples
-            set pipe [open "|vvp -n $image +baures_params=$parameters +stimulus=pulse +code=$code +samples=$samples 2>@1" r]
+            set pipe [open "|vvp -n $image +baures_params=$parameters +stimulus=pulse +band=$band +code=$code +samples=$samples 2>@1" r]
             fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list sweep_model::collect $pipe $code $samples]
+            fileevent $pipe readable [list sweep_model::collect $pipe $setting $samples]
             incr running
         }
         vwait sweep_model::running
@@ -83,22 +93,22 @@ proc sweep_model::pulses {image parameters corner} {
     return [array get outcome]
 }
 
-proc sweep_model::collect {pipe code samples} {
+proc sweep_model::collect {pipe setting samples} {
     variable running
     variable outcome
     variable log
-    append log($code) [read $pipe]
+    append log($setting) [read $pipe]
     if {![eof $pipe]} return
     fconfigure $pipe -blocking 1
     set failed [catch {close $pipe} message]
     if {$failed} {
-        set outcome($code) [list error "vvp: [lindex [split [string trim "$log($code) $message"] "\n"] 0]"]
-    } elseif {[string first "BAURES_MODEL_DONE pulse" $log($code)] < 0} {
-        set outcome($code) [list error "the model run did not finish"]
+        set outcome($setting) [list error "vvp: [lindex [split [string trim "$log($setting) $message"] "\n"] 0]"]
+    } elseif {[string first "BAURES_MODEL_DONE pulse" $log($setting)] < 0} {
+        set outcome($setting) [list error "the model run did not finish"]
     } else {
-        set outcome($code) [list ok $samples]
+        set outcome($setting) [list ok $samples]
     }
-    unset log($code)
+    unset log($setting)
     incr running -1
 }
 
@@ -144,13 +154,14 @@ proc sweep_model::run {saved} {
     set image [file join $folder baures_model.vvp]
     if {!$saved} {model::compile $image $folder}
 
-    # per corner: the bench's figures, transistor and model f0 by code
+    # per corner: the bench's figures, transistor and model f0 by setting
     set bench_rows {}
-    set code_rows {}
-    for {set code 0} {$code < $model::codes} {incr code} {lappend code_rows [list $code]}
+    set code_tables [dict create]
     set best_rows {}
     set plot {}
     foreach corner $corners {
+        set code_rows {}
+        for {set code 0} {$code < $model::codes} {incr code} {lappend code_rows [list $code]}
         set result [dict get $parsed results model $corner]
         if {[dict get $result status] ne "ok"} {
             lappend failures "model $corner: [dict get $result message]"
@@ -164,9 +175,10 @@ proc sweep_model::run {saved} {
             lappend bench_rows $row
         }
 
+        # transistor f0 in the order of the settings
         set transistor {}
         set tune_log [file join $runs tune $corner tune.log]
-        if {[catch {tune::read_log $tune_log} transistor]} {
+        if {[catch {concat {*}[tune::read_log $tune_log]} transistor]} {
             lappend failures "tune $corner: $transistor"
             set transistor {}
         }
@@ -180,25 +192,29 @@ proc sweep_model::run {saved} {
             } else {
                 set outcome [pulses $image $parameters $corner]
             }
-            for {set code 0} {$code < $model::codes} {incr code} {
-                lassign [dict get $outcome $code] status value
+            foreach setting [settings] {
+                lassign $setting band code
+                lassign [dict get $outcome $setting] status value
                 if {$status eq "ok" && [catch {model::f0_mhz $value} value]} {set status error}
                 if {$status ne "ok"} {
-                    lappend failures "model $corner code $code: $value"
+                    lappend failures "model $corner band $band code $code: $value"
                     set value ""
                 }
                 lappend model_f0 $value
             }
         }
 
-        for {set code 0} {$code < $model::codes} {incr code} {
-            set m [lindex $model_f0 $code]
-            set t [lindex $transistor $code]
+        set index 0
+        foreach setting [settings] {
+            lassign $setting band code
+            set m [lindex $model_f0 $index]
+            set t [lindex $transistor $index]
             set error ""
             if {$m ne "" && $t ne ""} {
                 set error [format %.2f [percent $m $t]]
                 if {abs($error) > $f0_tolerance_pct} {
-                    lappend misses [format "%s code %d: model %.4f MHz against %.4f MHz (%s%%)" $corner $code $m $t $error]
+                    lappend misses [format "%s band %d code %d: model %.4f MHz against %.4f MHz (%s%%)" \
+                        $corner $band $code $m $t $error]
                     append error " (miss)"
                 }
             }
@@ -206,24 +222,31 @@ proc sweep_model::run {saved} {
             lappend row [expr {$m eq "" ? "no value" : [format %.4f $m]}] \
                         [expr {$t eq "" ? "no value" : [format %.4f $t]}] $error
             lset code_rows $code $row
-            lappend plot [list $corner $code $m $t]
+            lappend plot [list $corner $band $code $m $t]
+            incr index
         }
 
-        # trim search on each
+        # trim search on each, over both bands
         set row [list $corner]
         foreach values [list $model_f0 $transistor] {
-            if {[llength $values] != $model::codes || "" in $values} {
-                lappend row "no value" "no value"
+            if {[llength $values] != $model::bands * $model::codes || "" in $values} {
+                lappend row "no value" "no value" "no value"
                 continue
             }
-            set found [tune::search $values]
-            lappend row [dict get $found best_code] [format %.3f [dict get $found f0_error_pct]]
+            set table {}
+            for {set band 0} {$band < $model::bands} {incr band} {
+                lappend table [lrange $values [expr {$band * $model::codes}] [expr {($band + 1) * $model::codes - 1}]]
+            }
+            set found [tune::search $table]
+            lappend row [dict get $found best_band] [dict get $found best_code] \
+                [format %.3f [dict get $found f0_error_pct]]
         }
         lappend best_rows $row
+        dict set code_tables $corner $code_rows
     }
 
     set made [revision $saved]
-    write_table $made $bench_rows $code_rows $best_rows $parsed $misses $failures
+    write_table $made $bench_rows $code_tables $best_rows $parsed $misses $failures
     write_plot $made $plot
     foreach line $misses {puts "miss: $line"}
     foreach line $failures {puts "failed: $line"}
@@ -234,9 +257,10 @@ proc sweep_model::run {saved} {
 proc sweep_model::saved_pulses {corner} {
     variable folder
     set outcome {}
-    for {set code 0} {$code < $model::codes} {incr code} {
-        set path [file join $folder $corner pulse_c$code.dat]
-        dict set outcome $code [expr {[file readable $path] ? [list ok $path] : [list error "no saved pulse"]}]
+    foreach setting [settings] {
+        lassign $setting band code
+        set path [file join $folder $corner pulse_b${band}c$code.dat]
+        dict set outcome $setting [expr {[file readable $path] ? [list ok $path] : [list error "no saved pulse"]}]
     }
     return $outcome
 }
@@ -245,31 +269,37 @@ proc sweep_model::saved_pulses {corner} {
 # table and plot
 # ------------------------------------------------------------------------------
 
-proc sweep_model::write_table {made bench_rows code_rows best_rows parsed misses failures} {
+proc sweep_model::write_table {made bench_rows code_tables best_rows parsed misses failures} {
     variable corners
     variable f0_tolerance_pct
     set rule ".. [string repeat - 78]"
-    set text "$rule\n.. model_sweep_table.rst   model against transistors over the codes\n$rule\n"
+    set text "$rule\n.. model_sweep_table.rst   model against transistors over bands and codes\n$rule\n"
     append text ".. Generated by scripts/model_sweep.tcl (make model_sweep). Do not edit.\n"
     append text "\nFigures of the real-number model and of the transistors (core, bias and CMFB\n"
     append text "extracted, other blocks schematic), from \`\`make model_sweep\`\` on $made.\n"
 
-    append text "\nThe model bench at code 16 gave the following figures.\n\n"
+    append text "\nThe model bench at BAND low, code 16 gave the following figures.\n\n"
     append text [crossings::table {Corner "Model gain (dB)" "Transistor gain (dB)" "Error (dB)" "Model f0 (MHz)"} $bench_rows]
     append text "\n"
-    lassign [crossings::verdicts $parsed "tt, ss_cold and ff_hot"] more
+    lassign [crossings::verdicts $parsed "[join [lrange $corners 0 end-1] {, }] and [lindex $corners end]"] more
     append text $more
 
-    append text "\nThe centre frequency of each code is given below, from the model's pulse\n"
-    append text "response and from the transistor trim search. A difference of more than\n"
-    append text "$f0_tolerance_pct% is marked as a miss.\n\n"
+    append text "\nThe centre frequency of each band and code is given below for each corner,\n"
+    append text "from the model's pulse response and from the transistor trim search. A\n"
+    append text "difference of more than $f0_tolerance_pct% is marked as a miss.\n"
     set header [list Code]
-    foreach corner $corners {lappend header "$corner, model (MHz)" "$corner, transistors (MHz)" "$corner, error (%)"}
-    append text [crossings::table $header $code_rows]
-    append text "\n"
+    foreach band {low high} {
+        lappend header "BAND $band, model (MHz)" "BAND $band, transistors (MHz)" "BAND $band, error (%)"
+    }
+    foreach corner $corners {
+        append text "\nThe centre frequencies at $corner are as follows.\n\n"
+        append text [crossings::table $header [dict get $code_tables $corner]]
+        append text "\n"
+    }
 
-    append text "\nThe trim search picks the following codes on each.\n\n"
-    append text [crossings::table {Corner "Model best code" "Model error (%)" "Transistor best code" "Transistor error (%)"} $best_rows]
+    append text "\nThe trim search picks the following settings on each.\n\n"
+    append text [crossings::table {Corner "Model band" "Model code" "Model error (%)"
+        "Transistor band" "Transistor code" "Transistor error (%)"} $best_rows]
     append text "\n"
 
     if {[llength $misses]} {
@@ -286,45 +316,35 @@ proc sweep_model::write_table {made bench_rows code_rows best_rows parsed misses
     puts "doc/model_sweep_table.rst written"
 }
 
+# A missing value is NaN to gnuplot
+proc sweep_model::plot_value {value} {
+    if {$value eq ""} {return NaN}
+    return $value
+}
+
 proc sweep_model::write_plot {made points} {
+    variable root
     variable folder
     variable corners
     if {[auto_execok gnuplot] eq ""} {error "gnuplot not found"}
     set data [file join $folder f0_code.dat]
     set lines {}
     foreach corner $corners {
-        lappend lines "# $corner: code model_mhz transistor_mhz"
-        foreach point $points {
-            lassign $point at code m t
-            if {$at ne $corner} continue
-            lappend lines "$code [expr {$m eq "" ? "NaN" : $m}] [expr {$t eq "" ? "NaN" : $t}]"
+        for {set band 0} {$band < $model::bands} {incr band} {
+            lappend lines "# $corner, band $band: code model_mhz transistor_mhz"
+            foreach point $points {
+                lassign $point at point_band code m t
+                if {$at ne $corner || $point_band != $band} continue
+                lappend lines "$code [plot_value $m] [plot_value $t]"
+            }
+            lappend lines "" ""
         }
-        lappend lines "" ""
     }
     model::write_file $data "[join $lines "\n"]\n"
 
-    set colours {tt "#1f77b4" ss_cold "#2ca02c" ff_hot "#d62728"}
-    set plots {}
-    set index 0
-    foreach corner $corners {
-        set colour [dict get $colours $corner]
-        lappend plots "'$data' index $index using 1:2 with lines lw 2 lc rgb '$colour' title '$corner, model'"
-        lappend plots "'$data' index $index using 1:3 with points pt 7 ps 0.8 lc rgb '$colour' title '$corner, transistors'"
-        incr index
-    }
-    set script [join [list \
-        "set terminal pngcairo size 800,500 font 'Sans,10' noenhanced" \
-        "set output 'doc/baures_f0_code.png'" \
-        "set title 'Centre frequency against code, model and transistors (make model_sweep, $made)'" \
-        "set xlabel 'Code'" \
-        "set ylabel 'Centre frequency (MHz)'" \
-        "set xrange \[-0.5:31.5\]" \
-        "set grid" \
-        "set key top right" \
-        "plot [join $plots {, }]"] "\n"]
-    set path [file join $folder f0_code.gp]
-    model::write_file $path "$script\n"
-    if {[catch {exec gnuplot $path 2>@1} message]} {error "gnuplot failed: $message"}
+    set script [file join $root doc plots f0_code.gp]
+    set settings "data='$data'; output='doc/baures_f0_code.png'; corners='$corners'; made='$made'"
+    if {[catch {exec gnuplot -e $settings $script 2>@1} message]} {error "gnuplot failed: $message"}
     puts "doc/baures_f0_code.png written"
 }
 

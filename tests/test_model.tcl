@@ -177,9 +177,30 @@ test amplifier-garbled {a garbled sweep fails} -body {
     expr {[catch {exec tclsh << "source [file join $root scripts model.tcl]\nmodel::amplifier_parameters [case stage_garbled.dat]" 2>@1}] != 0}
 } -result 1
 
-test bank-gates {switch and keeper gates at codes 16 and 5} -body {
-    list [model::bank_gates 16] [model::bank_gates 5]
-} -result {{0 0 0 0 hi kg kg kg kg 0} {hi 0 hi 0 0 0 kg 0 kg kg}}
+test bank-gates {switch and keeper gates at (BAND low, code 16) and (BAND high, code 5)} -body {
+    list [model::bank_gates 0 16] [model::bank_gates 1 5]
+} -result {{0 0 0 0 hi kg kg kg kg 0 0 kg} {hi 0 hi 0 0 0 kg 0 kg kg hi 0}}
+
+test bank-names {three bank parameters at each of the 64 settings} -body {
+    set names [lsearch -all -inline -glob [model::parameter_names] bank_*]
+    list [llength $names] [lindex $names 0] [lindex $names end] \
+         [expr {"bank_node_band_1_code_0" in $names}] [expr {"bank_common_band_0_code_31" in $names}]
+} -result {192 bank_series_band_0_code_0 bank_common_band_1_code_31 1 1}
+
+test bank-reads {the passive run's bank at every setting, band and code apart} -body {
+    set r [model::bank_figures [model::slurp [case model_passives.log]]]
+    list [dict size $r] \
+         [near [dict get $r bank_series_band_0_code_0] 2.25e-12 1e-18] \
+         [near [dict get $r bank_series_band_0_code_31] 3.645e-12 1e-18] \
+         [near [dict get $r bank_series_band_1_code_0] 3.0e-12 1e-18] \
+         [near [dict get $r bank_series_band_1_code_31] 4.395e-12 1e-18] \
+         [near [dict get $r bank_node_band_1_code_1] 56.3e-15 1e-20] \
+         [near [dict get $r bank_common_band_1_code_2] 69e-15 1e-20]
+} -result {192 1 1 1 1 1 1}
+
+test bank-missing-band {a passive run with band 1 missing fails} -body {
+    refused {model::bank_figures [model::slurp [case model_passives_missing_band.log]]}
+} -result 1
 
 test parameter-text {one NAME VALUE line a parameter, in a fixed order} -body {
     set parameters [dict create]
@@ -187,7 +208,7 @@ test parameter-text {one NAME VALUE line a parameter, in a fixed order} -body {
     dict set parameters a1 -5.996988307
     set lines [split [model::parameter_text $parameters "title"] "\n"]
     list [lindex $lines 0] [lindex $lines 2] [llength $lines]
-} -result {{# title} {a1               -5.996988} 122}
+} -result {{# title} {a1                           -5.996988} 218}
 
 test parameter-missing {a parameter left out fails} -body {
     refused {model::parameter_text [dict create vdd 1.8] "title"}
@@ -216,11 +237,19 @@ test deck-amplifier {the input is driven from both sides} -body {
     list [lsearch -inline -glob $lines "vsp *"] [lsearch -inline -glob $lines "vsn *"]
 } -result {{vsp       ainp   vref   dc 0 ac 0.5} {vsn       ainn   vref   dc 0 ac -0.5}}
 
-test deck-passives {every code has its two banks} -body {
+test deck-passives {every setting has its two banks, and the band pin is driven low} -body {
     set lines [split [model::passive_deck header.spice cells.spice $root] "\n"]
     list [llength [lsearch -all -glob $lines "xcs*"]] [llength [lsearch -all -glob $lines "xns*"]] \
-         [lsearch -inline -glob $lines "xcs16 *"]
-} -result {32 32 {xcs16 ac16 bc16 vcm 0 0 0 0 0 hi kg kg kg kg 0 baures_bank}}
+         [lsearch -inline -glob $lines "xcsb0c16 *"] [lsearch -inline -glob $lines "xnsb1c3 *"] \
+         [lsearch -inline -glob $lines "vband *"] [expr {".param band=0" in $lines}] \
+         [llength [lsearch -all -glob $lines "echo \"bank_series_band_*"]]
+} -result {64 64 {xcsb0c16 acb0c16 bcb0c16 vcm 0 0 0 0 0 hi kg kg kg kg 0 0 kg baures_bank} {xnsb1c3 cnb1c3 nnb1c3 vcm 0 hi hi 0 0 0 0 0 kg kg kg hi 0 baures_bank} {vband     band   0      0} 1 64}
+
+test deck-loaded-band {the transistor bench gives the band pin, low} -body {
+    set lines [split [model::loaded_deck header.spice cells.spice $root] "\n"]
+    list [expr {".param band=0" in $lines}] \
+         [llength [lsearch -all -regexp $lines {^\+\s+code0 code1 code2 code3 code4 band vboost }]]
+} -result {1 1}
 
 # ------------------------------------------------------------------------------
 # parameter files read by the model
@@ -232,12 +261,20 @@ set image [file join $work model.vvp]
 set compiled [expr {[catch {exec iverilog -g2012 -o $image [file join $root model baures_model.sv] \
                                  [file join $root model baures_model_tb.sv] 2>@1} message] == 0}]
 
-proc run_model {parameters} {
+proc run_model {parameters args} {
     set samples [file join $::work samples.dat]
     file delete $samples
     set failed [catch {exec vvp -n $::image +baures_params=[case $parameters] +stimulus=tone \
-                           +settle_ns=0 +samples=$samples 2>@1} output]
+                           +settle_ns=0 +samples=$samples {*}$args 2>@1} output]
     list $failed [file exists $samples] $output
+}
+
+# Bank that the model reports at its setting, {series node common}
+proc reported_bank {output} {
+    if {![regexp {bank at band \d+, code \d+: series (\S+) node (\S+) common (\S+)} $output -> series node common]} {
+        error "no bank reported"
+    }
+    list $series $node $common
 }
 
 test model-compiles {the model and its bench compile} -body {
@@ -249,7 +286,22 @@ test model-reads {a full parameter file is taken and the run ends} -body {
     list $failed $written [string match "*BAURES_MODEL_DONE tone*" $output]
 } -result {0 1 1}
 
-foreach {name file} {missing model_params_missing.par garbled model_params_garbled.par
+foreach {band code series node common} {0 0 2.25e-12 39e-15 50e-15  0 31 3.645e-12 203.3e-15 34.5e-15
+                                        1 0 3.0e-12 51e-15 70e-15    1 31 4.395e-12 215.3e-15 54.5e-15} {
+    test model-setting-$band-$code "the model takes its bank at band $band, code $code" -body {
+        lassign [run_model model_params.par +band=$band +code=$code] failed written output
+        lassign [reported_bank $output] s n c
+        list $failed [near $s $series 1e-17] [near $n $node 1e-19] [near $c $common 1e-19]
+    } -result {0 1 1 1}
+}
+
+test model-refuses-band {the model bench refuses a band other than 0 or 1} -body {
+    lassign [run_model model_params.par +band=2] failed written output
+    list $failed $written [string match "*band 2 is out of range*" $output]
+} -result {1 0 1}
+
+foreach {name file} {missing model_params_missing.par missing-band model_params_missing_band.par
+                     garbled model_params_garbled.par
                      repeated model_params_repeated.par unknown model_params_unknown.par
                      absent no_such_model.par} {
     test model-refuses-$name "the model refuses a parameter file that is $name" -body {

@@ -28,6 +28,7 @@ module baures_macro_tb;
     logic       CLK = 1'b0;
     logic       PD  = 1'bx;
     logic [4:0] CODE = 5'd16;
+    logic       BAND = 1'b0;
     real        INP, INN;
     real        OUTP, OUTN, SUMP, SUMN;
     wire        READY;
@@ -52,6 +53,7 @@ module baures_macro_tb;
         .OUTP  (OUTP),
         .OUTN  (OUTN),
         .CODE  (CODE),
+        .BAND  (BAND),
         .PD    (PD),
         .CLK   (CLK),
         .READY (READY)
@@ -73,7 +75,7 @@ module baures_macro_tb;
     task automatic fail(string name, string what);
         failures++;
         if (failures <= REPORTED)
-            $display("FAIL %0t ps code %0d %s %s (edge %0d)", $time, CODE, name, what, edges);
+            $display("FAIL %0t ps band %0d code %0d %s %s (edge %0d)", $time, BAND, CODE, name, what, edges);
     endtask
 
     function automatic bit known(logic value);
@@ -156,8 +158,8 @@ module baures_macro_tb;
         common = (OUTP + OUTN) / 2.0;
         if (watching && PD === 1'b0) begin
             wakeups++;
-            $display("wake-up %0d, code %0d: common mode %.2f mV at READY, worst %.2f mV before", wakeups, CODE,
-                     1e3 * (common - reference), 1e3 * worst_wake);
+            $display("wake-up %0d, band %0d, code %0d: common mode %.2f mV at READY, worst %.2f mV before",
+                     wakeups, BAND, CODE, 1e3 * (common - reference), 1e3 * worst_wake);
             if ($abs(common - reference) > READY_BOUND)
                 fail("common mode", $sformatf("%.2f mV from the reference at READY", 1e3 * (common - reference)));
         end
@@ -172,8 +174,9 @@ module baures_macro_tb;
         #(delay);
     endtask
 
-    // A full wake-up at the code, then PD high again for two periods
-    task automatic wake(logic [4:0] code);
+    // A full wake-up at the setting, then PD high again for two periods
+    task automatic wake(logic band, logic [4:0] code);
+        BAND = band;
         CODE = code;
         PD = 1'b0;
         after_edges(FULL_RUN, LOW_PHASE);
@@ -182,13 +185,14 @@ module baures_macro_tb;
     endtask
 
     // PD pulsed for two periods at edge k of a wake-up, then a full wake-up
-    task automatic interrupted(logic [4:0] code, int k);
+    task automatic interrupted(logic band, logic [4:0] code, int k);
+        BAND = band;
         CODE = code;
         PD = 1'b0;
         after_edges(k, HIGH_PHASE);
         PD = 1'b1;
         after_edges(2, LOW_PHASE);
-        wake(code);
+        wake(band, code);
     endtask
 
     int expected;
@@ -199,11 +203,11 @@ module baures_macro_tb;
         after_edges(4, LOW_PHASE);
         watching = 1'b1;
 
-        wake(5'd0);
-        wake(5'd16);
-        wake(5'd31);
-        interrupted(5'd16, 8);
-        interrupted(5'd31, 14);
+        wake(1'b0, 5'd0);
+        wake(1'b0, 5'd16);
+        wake(1'b1, 5'd31);
+        interrupted(1'b0, 5'd16, 8);
+        interrupted(1'b1, 5'd31, 14);
 
         expected = 5;
         if (wakeups != expected) fail("bench", $sformatf("%0d wake-ups reached READY, expected %0d", wakeups, expected));
