@@ -156,25 +156,25 @@ The next figure gives the differential loop gain of the loaded resonator at code
 
 ![Loop gain of the loaded resonator](doc/baures_loop_gain.png)
 
-The last figure gives the centre frequency against the code at the three corners, from the model and from the transistor trim search (`make model_sweep`, extracted). The model sits 0.3 to 1.3% below the transistors, most at the highest frequencies (section 9). Its table is `doc/model_sweep_table.rst`.
+The last figure gives the centre frequency against the code in both bands at the five sign-off corners, from the model and from the transistor trim search (`make model_sweep`, extracted). The model sits below the transistors, by up to about 1.1% (section 9). Its table is `doc/model_sweep_table.rst`.
 
 ![Centre frequency against code](doc/baures_f0_code.png)
 
 ## 9. Real-number model
 
-`model/baures_model.sv` models the analog part in real numbers at a fixed step of 20 ps in Icarus Verilog. Each amplifier node is one pole on its own load, with the stage gains a1 to a4, the feed-forward gains f1 to f3 and the node time constants of the stage fit, so the feed-forward zeros follow from them. The amplifier's output resistance and capacitance and its input admittance at node B complete it. The network has R1, R2 and Rq, the bank's series capacitance and its plate parasitics at each of the 32 codes, the estimated wire loads and the modulator's load resistors. Each node is stepped by the trapezoidal rule, and the loop through feed-forward 3 is solved implicitly. The output common mode follows PD, bias_en, cmfb_en and release through the settling of the bias and of the output tails, and the clamp shorts the outputs until release. Three of its constants are not taken from block simulations but typed in from the transistor wake-up at tt and code 16 (bench `wakeup`): the 35 mV plateau before cmfb_en, the 4.4 mV error at READY and a CMFB loop gain of 25. It leaves out the short bumps of up to about 66 mV near release that the transistors show. The model has no charge pump, so its bank switches are taken as on.
+`model/baures_model.sv` models the analog part in real numbers at a fixed step of 20 ps in Icarus Verilog. Each amplifier node is one pole on its own load, with the stage gains a1 to a4, the feed-forward gains f1 to f3 and the node time constants of the stage fit, so the feed-forward zeros follow from them. The amplifier's output resistance and capacitance and its input admittance at node B complete it. The network has R1, R2 and Rq, the bank's series capacitance and its plate parasitics at each of the 64 settings of BAND and the code, the estimated wire loads and the modulator's load resistors. Each node is stepped by the trapezoidal rule, and the loop through feed-forward 3 is solved implicitly. The output common mode follows PD, bias_en, cmfb_en and release through the settling of the bias and of the output tails, and the clamp shorts the outputs until release. Three of its constants are not taken from block simulations but typed in from the transistor wake-up at tt and code 16 (bench `wakeup`): the 35 mV plateau before cmfb_en, the 4.4 mV error at READY and a CMFB loop gain of 25. It leaves out the short bumps of up to about 66 mV near release that the transistors show. The model has no charge pump, so its bank switches are taken as on.
 
-The command bench `model` (`scripts/model.tcl`) runs at each corner the block simulations that give these parameters: the amplifier alone with its CMFB and clamp, for the stage fit from 5 to 20 MHz and its terminal admittances, the network's and the load's resistors, and the bank at every code. It writes the parameters, runs the model with a 10 MHz tone and with a pulse at code 16, and runs the transistor loaded gain of `loaded_ac` in the same command. The results are given below (model bench of the run of section 2).
+The command bench `model` (`scripts/model.tcl`) runs at each corner the block simulations that give these parameters: the amplifier alone with its CMFB and clamp, for the stage fit from 5 to 20 MHz and its terminal admittances, the network's and the load's resistors, and the bank at every code of both bands. It writes the parameters, runs the model with a 10 MHz tone and with a pulse at BAND low and code 16, and runs the transistor loaded gain of `loaded_ac` in the same command. The results at the five sign-off corners are given below, from the model bench and the trim search of one `make model_sweep` run on commit 347d044, at BAND low and code 16.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Model loaded gain at 10 MHz (dB) | 34.62 | 33.17 | 35.54 |
-| Transistor loaded gain at 10 MHz, extracted (dB) | 34.74 | 33.20 | 35.73 |
-| Gain error (dB) | 0.11 | 0.04 | 0.19 |
-| Model centre frequency, code 16 (MHz) | 9.34 | 7.56 | 11.88 |
-| Transistor centre frequency, code 16, trim search (MHz) | 9.39 | 7.59 | 11.98 |
+| Figure | tt | ss_cold | ff_hot_lv | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|
+| Model loaded gain at 10 MHz (dB) | 34.67 | 33.26 | 34.39 | 34.93 | 34.41 |
+| Transistor loaded gain at 10 MHz, extracted (dB) | 34.79 | 33.30 | 34.59 | 35.06 | 34.51 |
+| Gain error (dB) | 0.11 | 0.04 | 0.21 | 0.12 | 0.10 |
+| Model centre frequency (MHz) | 10.23 | 8.28 | 12.94 | 14.01 | 7.70 |
+| Transistor centre frequency, trim search (MHz) | 10.30 | 8.32 | 13.06 | 14.13 | 7.77 |
 
-The model's centre frequency is below the transistors' because it holds the input admittance at its 10 MHz value, while the Miller share of stage 1 falls with frequency (note on the model's input admittance). The model's trim search picks the transistors' best code at tt and ss_cold and the neighbouring code at ff_hot. Six codes at ff_hot miss the 1% to which the model sweep table holds the model, and they are recorded there.
+The model's centre frequency is below the transistors' because it holds the input admittance at its 10 MHz value, while the Miller share of stage 1 falls with frequency (note on the model's input admittance). The model's trim search picks the transistors' setting at ss_cold and ff_hot_rc_high and the neighbouring code at ff_hot_lv and ss_cold_rc_low. At tt it picks BAND high at code 0 against BAND low at code 18, with both settings within 0.3% of 10 MHz. Nineteen settings miss the 1% to which the model sweep table holds the model (8 at ff_hot_lv, 6 at ss_cold_rc_low and 5 at ff_hot_rc_high), and they are recorded there.
 
 ## 10. Layout
 
@@ -202,7 +202,7 @@ The project's sign-off is `signoff`, a command installed on the machine, which t
 
 The benches are plain ngspice decks in `benches/`. Each small-signal bench first runs the real charge pump and level shifters on a clock for 600 ns and sets its boost rail to the lowest level they hold. The loop gain comes from a differential Tian probe on both outputs. Its margins and its encirclements of -1 are measured by `scripts/loop_margins.tcl`, the trim search by `scripts/tune.tcl` and the stage fit by `scripts/stage_fit.tcl`. The stage fit (bench `stages`) runs the amplifier open loop on the real network and banks at codes 0, 16 and 31, with node B held at the reference, and fits the output at its admittance from 7 to 14 MHz. The whole-circuit wake-up runs at codes 0, 16 and 31 (`wakeup_c0`, `wakeup`, `wakeup_c31`), and `cm_spread` settles the output common mode in 30 fixed-seed mismatch samples. The command bench `model` compares the model with the transistors (section 9).
 
-The sequencer's testbench (`tests/seq/run.tcl`, bench `seq_bench`) runs in Icarus on the RTL and on the mapped netlist. Its logic bench checks every event at its counted edge, PD from every state and short PD pulses, and counts any unknown output, so the reset test fails on one. Its macro bench runs the sequencer around the model (`model/baures_macro.sv`) at codes 0, 16 and 31, with PD pulses inside the sequence, and checks READY and the model's output common mode (within 100 mV of 0.6 VDD from bias_en to READY, within 10 mV when READY rises). The flow script prints the routed design's violations (detailed-route DRC, antennas, open supply pins, and slew, capacitance and fanout at both corners) and the worst setup and hold slack of the two corners.
+The sequencer's testbench (`tests/seq/run.tcl`, bench `seq_bench`) runs in Icarus on the RTL and on the mapped netlist. Its logic bench checks every event at its counted edge, PD from every state and short PD pulses, and counts any unknown output, so the reset test fails on one. Its macro bench runs the sequencer around the model (`model/baures_macro.sv`) at code 0 and code 16 with BAND low and at code 31 with BAND high, with PD pulses inside the sequence, and checks READY and the model's output common mode (within 100 mV of 0.6 VDD from bias_en to READY, within 10 mV when READY rises). The flow script prints the routed design's violations (detailed-route DRC, antennas, open supply pins, and slew, capacitance and fanout at both corners) and the worst setup and hold slack of the two corners.
 
 The measurements that the project writes have their own tests in `tests/`, on inputs with known answers in `tests/cases/`. `signoff run signoff/core.toml` signs off the drawn core, bias and CMFB (kind analog): DRC, LVS and extraction, and the core's gain at 10 MHz with its bias and CMFB on the resonator's load at 10 MHz (bench `core_gain`). Four planted faults, each a patch that the sign-off applies to a copy, are checked. They are listed below.
 
@@ -213,7 +213,7 @@ The measurements that the project writes have their own tests in `tests/`, on in
 | `bias_resistor_long` | the constant-gm resistor of the bias drawn twice as long, in the schematic and the layout | `model_gain`, the model's own loaded gain |
 | `core_gate_crossed` | one stage-1 unit drawn with its gates crossed | LVS of `signoff/core.toml` |
 
-Two runs are kept outside CI, because they take longer than a CI run allows. `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives that the specification's ranges allow, and writes `doc/crossings_table.rst`. At the two crossings that set the passives against the transistors the centre-frequency error at the best code is 6.08% and 6.25%, a known miss of the plan that stays in `signoff/pending`. `make tune_parasitic` runs the trim search with 50 fF added on nodes A and B and writes `doc/tune_parasitic_table.rst`. `doc/crossings.rst` describes both. `make model_sweep` runs the model over the 32 codes at the three corners and writes `doc/model_sweep_table.rst`.
+Two runs are kept outside CI, because they take longer than a CI run allows. `make crossings` runs each block's shortest bench at the crossings of process, supply, temperature and passives that the specification's ranges allow, and writes `doc/crossings_table.rst`. At the two crossings that set the passives against the transistors the centre-frequency error at the best code is 6.08% and 6.25%, a known miss of the plan that stays in `signoff/pending`. `make tune_parasitic` runs the trim search with 50 fF added on nodes A and B and writes `doc/tune_parasitic_table.rst`. `doc/crossings.rst` describes both. `make model_sweep` runs the model over the 32 codes of both bands at the five sign-off corners and writes `doc/model_sweep_table.rst`.
 
 ## 12. Build and run
 
