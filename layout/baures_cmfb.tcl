@@ -24,7 +24,7 @@ set row_gap     0.6
 set device_gap  1.0
 set trunk_nets  {VSS VDD TAIL_A MIRROR MIRROR_B MIRROR_N DIODE_FOOT SINK_FOOT VCM
                  GATE_A NBIAS NBIASO CMFB_EN CMFB_EN_B RELEASE RELEASE_B RAMP
-                 REPLICA_SINK REPLICA_RETURN REPLICA CMG SENSE OUTP OUTN}
+                 REPLICA_RETURN REPLICA CMG SENSE OUTP OUTN}
 set trunk_wide  {VSS 1.2 VDD 1.2}
 
 # ------------------------------------------------------------------------------
@@ -271,15 +271,18 @@ set y [mos_row $y [list \
 set y [mos_row $y [list \
     [list [nfet w 1.92 l 2] {VSS RAMP} NBIAS VSS] \
     [list [nfet w 1.92 l 2] {VSS NBIASO} NBIASO VSS] \
-    [list [nfet w 0.5 l 2] {VSS REPLICA_SINK} NBIAS VSS]]]
+    [list [nfet w 0.5 l 2] {VSS REPLICA_RETURN} NBIAS VSS]]]
 
 # Release switches, four single fingers each. The generator staggers the gate
 # contacts of short multi-finger devices, which the rows do not route.
 set switches {}
-foreach source {REPLICA_RETURN REPLICA_SINK} {
-    for {set k 0} {$k < 4} {incr k} {
-        lappend switches [list [nfet w 5 l 0.15] [list $source CMG] RELEASE_B VSS]
-    }
+for {set k 0} {$k < 4} {incr k} {
+    lappend switches [list [nfet w 5 l 0.15] {REPLICA_RETURN CMG} RELEASE_B VSS]
+}
+set y [mos_row $y $switches]
+set switches {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend switches [list [pfet w 5 l 0.15] {REPLICA_RETURN CMG} RELEASE VDD]
 }
 set y [mos_row $y $switches]
 set y [mos_row $y [list \
@@ -291,7 +294,7 @@ set y [mos_row $y [list \
 # error tail and replica sink
 set y [mos_row $y [list \
     [list [nfet w 4 l 0.5 nf 16] [alternate 16 VSS TAIL_A] [lrepeat 16 GATE_A] VSS] \
-    [list [nfet w 5.375 l 0.5 nf 8] [alternate 8 VSS REPLICA_SINK] [lrepeat 8 NBIASO] VSS]]]
+    [list [nfet w 5.375 l 0.5 nf 8] [alternate 8 VSS REPLICA_RETURN] [lrepeat 8 NBIASO] VSS]]]
 
 # error pair
 set y [mos_row $y [list [pair_row {A B B A A B B A}]]]
@@ -299,7 +302,7 @@ set y [mos_row $y [list [pair_row {B A A B B A A B}]]]
 
 # Replica load. 51.5 um does not split into six fingers on the grid, so
 # each is 8.585 um (51.51 um in all).
-set y [mos_row $y [list [list [pfet w 8.585 l 1 nf 6] [alternate 6 VDD REPLICA] [lrepeat 6 CMG] VDD]]]
+set y [mos_row $y [list [list [pfet w 8.585 l 1 nf 6] [alternate 6 VDD REPLICA] [lrepeat 6 REPLICA_RETURN] VDD]]]
 
 # Mirrors, halves crossed over two rows each. The fingers of the output into
 # the nfet mirror are 8.125 um, 1.6% over the diode's, to offset its drain

@@ -161,7 +161,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l27 lab=REPLICA_SINK}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l27 lab=REPLICA_RETURN}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l28 lab=NBIASO}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l29 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l30 lab=VSS}
@@ -181,7 +181,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l35 lab=VDD}
-C {devices/lab_pin.sym} 780 -200 0 0 {name=l36 lab=CMG}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l36 lab=REPLICA_RETURN}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l37 lab=REPLICA}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l38 lab=VDD}
 
@@ -435,7 +435,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -90 0 0 {name=l230 lab=REPLICA_SINK}
+C {devices/lab_pin.sym} 1020 -90 0 0 {name=l230 lab=REPLICA_RETURN}
 C {devices/lab_pin.sym} 980 -60 0 0 {name=l231 lab=NBIAS}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l232 lab=VSS}
 C {devices/lab_pin.sym} 1020 -60 0 1 {name=l233 lab=VSS}
@@ -544,28 +544,9 @@ C {devices/lab_pin.sym} 820 -910 0 0 {name=l316 lab=CMG}
 C {devices/lab_pin.sym} 780 -880 0 0 {name=l317 lab=RELEASE_B}
 C {devices/lab_pin.sym} 820 -850 0 0 {name=l318 lab=REPLICA_RETURN}
 C {devices/lab_pin.sym} 820 -880 0 1 {name=l319 lab=VSS}
-T {Replica switch 20/0.15 in series with R3: about 7 mV, which only moves the replica drain} 860 -840 0 0 0.25 0.25 {}
-
-C {sky130_fd_pr/nfet_01v8.sym} 800 -740 0 0 {name=M32
-L=0.15
-W=20
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 -770 0 0 {name=l320 lab=CMG}
-C {devices/lab_pin.sym} 780 -740 0 0 {name=l321 lab=RELEASE_B}
-C {devices/lab_pin.sym} 820 -710 0 0 {name=l322 lab=REPLICA_SINK}
-C {devices/lab_pin.sym} 820 -740 0 1 {name=l323 lab=VSS}
-T {Sink switch 20/0.15 at the drain of M5: its drop leaves the sink current as it is.
-Both switches have 1.3 V of gate drive, because CMG sits low, and turn off at RELEASE.} 860 -700 0 0 0.25 0.25 {}
+T {Replica switch 20/0.15 between CMG and the replica's gate, R3 and sink: about 7 mV before release, with 1.3 V of
+gate drive because CMG sits low. At RELEASE the replica stays a diode on its own sink, so no node of it moves
+and its gate charge stays off CMG} 860 -840 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -620 0 0 {name=M33
 L=0.25
@@ -643,3 +624,22 @@ C {devices/lab_pin.sym} 2020 -910 0 0 {name=l404 lab=CMG}
 C {devices/lab_pin.sym} 1980 -880 0 0 {name=l405 lab=MIRROR_N}
 C {devices/lab_pin.sym} 2020 -850 0 0 {name=l406 lab=SINK_FOOT}
 C {devices/lab_pin.sym} 2020 -880 0 1 {name=l407 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -740 0 0 {name=M32
+L=0.15
+W=20
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -770 0 0 {name=l320 lab=CMG}
+C {devices/lab_pin.sym} 780 -740 0 0 {name=l321 lab=RELEASE}
+C {devices/lab_pin.sym} 820 -710 0 0 {name=l322 lab=REPLICA_RETURN}
+C {devices/lab_pin.sym} 820 -740 0 1 {name=l323 lab=VDD}
+T {pfet 20/0.15 beside M31: CMG sits near 1.3 V while the output tails ramp, where the nfet alone does not conduct} 860 -700 0 0 0.25 0.25 {}

@@ -53,4 +53,11 @@ Before release the error amplifier's output current flows into the replica's low
 
 1. M5 kept on after release and steered to VDD by a 5/0.15 nfet follower, so that its gate charge stays on NBIASO: 7.6 and 6.0 mV at READY, 124 and 184 mV excursion at tt and ff_hot_lv. The slow tail does not come from NBIASO, and the device was removed.
 
-The wake-up rows are not yet met. The next attempts are a replica preset that leaves the error amplifier with no output current at release, and full pair current on CMG before release.
+2. One switch (M31) between CMG and a node that joins the replica's gate, R3 and its sink, so that at release the replica stays a diode on its own sink and no node of it moves. The replica's gate charge stays off CMG. 147 and 194 mV (tt and ff_hot_lv, extracted, `signoff sim`).
+3. As 2, with the pfet mirror outputs at the diodes' full width (64/1 and 65/1) and the switch gate discharged by a 0.42/20 device into 0.2 pF, about 50 ns: 70.5 and 178 mV. The operating point of `cmfb_loop` then failed at ss_cold and ss_cold_rc_low, with the 0.42/20 device (a run with 1/0.15 in its place converged).
+4. As 2 and 3 with half mirrors, and the error tail enabled at RELEASE instead of CMFB_EN, so that the replica alone presets CMG during the output-tail ramp: 560 and 515 mV. The replica alone does not hold the outputs.
+5. With a slow release (as 3), half mirrors, and on the schematic: the replica at twice its size (103/1 on a 86/0.5 sink, R3 halved) gave 148 and 169 mV; the CMG-to-output capacitors doubled to 0.4 pF gave 203 and 213 mV; both together 163 and 186 mV.
+6. A run with CMG, the replica's node, the mirrors and the sense node saved (ff_hot_lv, schematic) showed that CMG sits near 1.3 V while the output tails ramp, where the nfet switch M31 (gate at 1.71 V) does not conduct. The replica is then off CMG until CMG has fallen below about 1 V, 20 ns before release, and the outputs dip by 190 mV and overshoot by 130 mV as it takes hold. A 20/0.15 pfet (M32, gate on RELEASE) now stands beside M31. It gave 139 and 197 mV (extracted, with the slow release of attempt 3), so the switch is not the whole cause.
+
+### Status
+The excursion rows stay unmet and are listed in `signoff/pending` with these attempts. The design keeps attempt 2 with the pfet switch of attempt 6 and the fast release inverter, whose `cmfb_loop` converges at every corner. The DC gain, the common-mode error at READY and the spread under mismatch hold. The dip before release follows the output tails' turn-on, which the half-current mirrors track less closely than the first CMFB's direct pair drain; the next attempt is a replica preset whose CMG stays within reach of the switches through the whole ramp.
