@@ -248,8 +248,10 @@ Findings 8 and 14 above are replaced by finding 17.
      - The tails of stages 1, 2 and 4 are in triode at ff, 85 C, 1.71 V.
      - low
      - The unit pair is 8/0.5 at the bias diode's current density, which needs 0.1 V
-       less gate drive, and each inner node drops about 0.5 V at tt. Every tail is in
-       saturation at every crossing, with 19 mV or more.
+       less gate drive, and each inner node drops about 0.5 V at tt. Every tail was in
+       saturation at the first sign-off's crossings, with 19 mV or more. At the later
+       crossing ss, 85 C, 1.71 V with the passives low stage 1's tail is in triode
+       (finding 40), which stays open.
      - ``make crossings``, which prints each stage's tail headroom.
    * - 26
      - Bias settling is judged on NBIAS, which settles while the tail current is still
@@ -333,7 +335,9 @@ the figures.
 The signed-off design was read again with its corner crossings, and the plan's third
 revision added the band bit and the five locked corners. Findings 33 to 39 are that
 review's, with the fix now in the design and the run that covers each. Findings 36
-and 40 to 46 belong to later work and are not entered yet.
+and 40 to 46 belong to later work and are not entered yet. The crossing ss, 85 C,
+1.71 V with the passives low has stage 1's tail in triode (finding 40), which
+``make crossings`` prints and ``signoff/pending`` lists.
 
 .. list-table::
    :header-rows: 1
@@ -362,6 +366,29 @@ and 40 to 46 belong to later work and are not entered yet.
        against the transistors, and every row runs at the five corners.
      - ``signoff run signoff/baures.toml`` and ``signoff/core.toml`` at the five
        corners.
+   * - 35
+     - At ff, 85 C, 1.71 V with the passives low the whole circuit settles 19.1 mV
+       below 0.6 VDD at codes 0 and 31, and the first CMFB's static error reaches
+       -8.9 mV at ss, -40 C, 1.71 V with the passives low.
+     - high
+     - That crossing is the locked corner ff_hot_lv, and the CMFB's DC loop gain is
+       raised to 48 dB or more (finding 37). The error at READY is 5.8 mV at
+       ff_hot_lv (BAND low, code 16).
+     - ``wakeup``, ``wakeup_low`` and ``wakeup_high`` at ff_hot_lv (rows
+       ``wake_cm``); ``cm_spread`` at ff_hot_lv.
+   * - 37
+     - The first CMFB's DC loop gain is 13.7 to 23.1 dB, because the replica is a diode
+       on CMG, and its static error leaves about 1 mV of the 10 mV budget for
+       mismatch.
+     - medium
+     - The replica leaves CMG at RELEASE through one switch, and stays a diode on its
+       own sink. Both pair drains sit on pfet diodes whose outputs reach CMG (one
+       through an nfet mirror), because a pair drain on CMG is in triode at CMG's low
+       level. The DC gain is 48.5 to 64.5 dB and the phase margin 54.8 deg or more.
+       The wake-up excursion rose past 100 mV and is open after seven attempts (note
+       on the CMFB's DC loop gain).
+     - ``cmfb_loop`` at the five corners (rows ``cmfb_pm`` and ``cmfb_dc_gain``);
+       ``cm_spread`` at tt, ss_cold_rc_low and ff_hot_lv.
    * - 38
      - A 5-bit span of 1.53 tunes only about 48.6% at ss, -40 C with the passives
        low, because the resonator keeps part of the bank's span.
