@@ -151,11 +151,13 @@ FIGURES := awk '/^[a-z0-9_]+ [a-z0-9_]+: / { corner = $$2; sub(/:$$/, "", corner
     print pair[1] "_" corner " = " pair[2] } }'
 
 # The next signoff sim of a bench empties its run folder, so the curves are
-# copied out at once.
+# copied out at once. A missed row still gives its curves, and the datasheet
+# says so; any other failure stops the plot.
 $(PLOTDATA)/%.log: benches/%.sp $(SIMDEPS)
 	@mkdir -p $(@D)
 	signoff sim signoff/baures.toml $* -j 2 \
-	    --corner $(subst $(space),$(comma),$(PLOT_CORNERS_$*)) > $@.part 2>&1 || { cat $@.part; exit 1; }
+	    --corner $(subst $(space),$(comma),$(PLOT_CORNERS_$*)) > $@.part 2>&1 || \
+	    grep -q '^row .* missed' $@.part || { cat $@.part; exit 1; }
 	for corner in $(PLOT_CORNERS_$*); do \
 	    cp $(BUILD)/signoff/baures.sim.$*/spec/$*/$$corner/$(PLOT_CURVES_$*).dat \
 	       $(PLOTDATA)/$(PLOT_CURVES_$*)_$$corner.dat || exit 1; \

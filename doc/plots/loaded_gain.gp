@@ -36,7 +36,7 @@ set tmargin at screen 0.86
 set bmargin at screen 0.50
 set ylabel "Gain (dB)"
 set format x ""
-set yrange [15:50]
+set yrange [15:55]
 set ytics 5
 set key top right box opaque samplen 2 Left reverse
 set arrow 2 from 1e6, 30 to 100e6, 30 nohead dashtype 2 lc "#808080"

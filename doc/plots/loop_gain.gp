@@ -66,9 +66,9 @@ set tmargin at screen 0.86
 set bmargin at screen 0.50
 set ylabel "Magnitude (dB)"
 set format x ""
-set yrange [-30:60]
+set yrange [-70:60]
 set ytics 20
-set key top right box opaque samplen 2 width 2 Left reverse font "DejaVu Sans Mono,9"
+set key bottom left box opaque samplen 2 width 2 Left reverse font "DejaVu Sans Mono,9"
 if (exists("phase_crossover")) {
     set arrow 3 from phase_crossover, 0 to phase_crossover, -gain_margin heads size screen 0.008, 30 lc "#202020"
     set label 1 sprintf("GM %.1f dB (%s)", gain_margin, marked) at phase_crossover, -gain_margin / 2 right offset -0.8, 0

@@ -17,7 +17,7 @@ ready_time = t_ready_tt * 1e9
 # frame
 # ------------------------------------------------------------------------------
 
-set multiplot title "Wake-up of the whole circuit at tt, code 16" font ",11"
+set multiplot title "Wake-up of the whole circuit at tt, BAND low, code 16" font ",11"
 set label 9 "signoff sim baures.toml wakeup --corner tt; extracted core, bias and CMFB, other blocks schematic" \
     at screen 0.5, 0.91 center font ",9" tc "#404040"
 set xrange [0:2200]
@@ -52,12 +52,12 @@ unset label 1
 unset label 9
 set tmargin at screen 0.59
 set bmargin at screen 0.37
-set yrange [0.98:1.18]
+set yrange [0.85:1.30]
 set ytics 0.05 format "%.2f"
 set grid xtics ytics lc "#d0d0d0"
 set ylabel "Output CM (V)"
 set key top right box opaque samplen 2 Left reverse
-set label 2 sprintf("%.1f mV from 0.6 VDD at READY", cm_error_mv_tt) at ready_time, 1.0 left offset 1, 0
+set label 2 sprintf("%.1f mV from 0.6 VDD at READY", cm_error_mv_tt) at ready_time, 0.9 left offset 1, 0
 
 plot curves skip 1 using ($1 * 1e9):8 with lines lc "#808080" dashtype 2 title "0.6 VDD", \
      curves skip 1 using ($1 * 1e9):7 with lines lc "#1f5fbf" title "(OUTP + OUTN) / 2"

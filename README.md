@@ -24,7 +24,7 @@ The blocks are listed in the following table. Leaf cells are xschem schematics, 
 |---|---|---|
 | `baures_pair` | `xschem/baures_pair.sch` | Unit nfet_01v8 pair (W = 8 um, L = 0.5 um a side) with its own 100 uA tail and its end dummies |
 | `baures_core` | `spice/baures_core.spice`, `layout/baures_core.tcl` | Four-stage feed-forward amplifier, 57 unit pairs, output cascodes and loads |
-| `baures_cmfb` | `xschem/baures_cmfb.sch`, `layout/baures_cmfb.tcl` | Output common-mode loop, and the output tails' bias (NBIASO), released at cmfb_en with a replica of the output stage |
+| `baures_cmfb` | `xschem/baures_cmfb.sch`, `layout/baures_cmfb.tcl` | Output common-mode loop, and the output tails' bias (NBIASO), released at cmfb_en with a replica of the output stage that leaves the load gates at release |
 | `baures_bias` | `xschem/baures_bias.sch`, `layout/baures_bias.tcl` | Constant-gm reference with start-up, and the 0.6 VDD common-mode divider |
 | `baures_clamp` | `xschem/baures_clamp.sch` | Thick-oxide switch across the outputs until release |
 | `baures_network` | `xschem/baures_network.sch` | R1, R2 (10 kOhm) and Rq (5.2 kOhm) of both halves, res_high_po |
@@ -39,49 +39,50 @@ The blocks are listed in the following table. Leaf cells are xschem schematics, 
 | `baures_model` | `model/baures_model.sv` | Real-number model of the analog part (section 9) |
 | `baures_macro` | `model/baures_macro.sv` | The model with the sequencer, for the sequencer's testbench |
 
-The amplifier's main path has 6, 3, 1 and 3 units in its four stages, and its feed-forward paths have 1, 3 and 40 units. Node 1 is the slow node (4.0 MHz at tt), and each feed-forward zero sits on the pole of the node that its path drives: every inner node is a res_high_po load and a MIM capacitor, and every gain is a unit gm, tied to 1/R by the constant-gm bias, times a load. Feed-forward 3 drives the outputs through nfet cascodes, so the network sets the output's conductance, and the loop crosses unity near 1 GHz. Stage 4 and feed-forward 3 take their tail bias from NBIASO, which the CMFB releases at cmfb_en and ramps over about 200 ns, so the output common mode holds through the wake-up.
+The amplifier's main path has 6, 3, 1 and 3 units in its four stages, and its feed-forward paths have 1, 3 and 40 units. Node 1 is the slow node (4.0 MHz at tt), and each feed-forward zero sits on the pole of the node that its path drives: every inner node is a res_high_po load and a MIM capacitor, and every gain is a unit gm, tied to 1/R by the constant-gm bias, times a load. Feed-forward 3 drives the outputs through nfet cascodes, so the network sets the output's conductance, and the loop crosses unity near 1 GHz. Stage 4 and feed-forward 3 take their tail bias from NBIASO, which the CMFB releases at cmfb_en and ramps over about 200 ns while a replica of the output stage presets the load gates (CMG). At release the replica leaves CMG, whose impedance then gives the common-mode loop a DC gain of 48 dB or more. Both sides of the CMFB's error pair reach CMG through mirrors, because a pair drain on CMG would be in triode at its low level.
 
 Every node of the network sits at 0.6 VDD, where no thin-oxide switch turns on, so the bank switches and the clamp are nfet_g5v0d10v5 devices on the boost rail. The bank keepers are thin-oxide devices with their gates at VDD. They sit in weak inversion at KVCM, a divider of their own, which holds an off bit at the common mode at DC and lets it float at 10 MHz.
 
 ## 2. Results
 
-The table gives each row of the specification, and the project's own rows, with the figure of each corner. Every transistor figure comes from one run of `signoff run signoff/baures.toml` on this revision, in which the core, the bias and the CMFB are simulated as their extracted layouts (Magic, capacitance only, parallel fingers merged) and every other block as its schematic, with junction areas and estimated wire loads. These are marked "extracted" below. The core's own row comes from `signoff run signoff/core.toml` on the same extractions. Model figures come from the model bench of the same run, the sequencer's from Icarus, and the flow's from the sequencer routed by OpenROAD. The corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, resistors and capacitors high) and ff_hot (85 C, 1.89 V, resistors and capacitors low).
+The table gives each row of the specification, and the project's own rows, with the figure of each corner. Every transistor figure comes from one run of `signoff run signoff/baures.toml` on this revision, in which the core, the bias and the CMFB are simulated as their extracted layouts (Magic, capacitance only, parallel fingers merged) and every other block as its schematic, with junction areas and estimated wire loads. These are marked "extracted" below. The core's own row comes from `signoff run signoff/core.toml` on the same extractions. Model figures come from the model bench of the same run, the sequencer's from Icarus, and the flow's from the sequencer routed by OpenROAD. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.71 V, resistors and capacitors high), ff_hot_lv (ff, 85 C, 1.71 V, low), ss_cold_rc_low (ss, -40 C, 1.71 V, low) and ff_hot_rc_high (ff, 85 C, 1.89 V, high). The last two hold the passives' extremes against the transistors. The core's own row (`signoff run signoff/core.toml`, the drawn core with its bias and CMFB on the resonator's load) is given in section 10.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
-|---|---|---|---|---|---|---|
-| Loaded amplifier gain at 10 MHz | >= 30 dB | 34.7 | 33.2 | 35.7 | extracted | `loaded_ac` |
-| Core gain at 10 MHz with its bias and CMFB (`signoff/core.toml`) | >= 30 dB | 34.8 | 32.9 | 36.0 | extracted | `core_gain` |
-| Loop phase margin, codes 0, 16, 31 | >= 45 deg | 58.9 | 65.8 | 56.1 | extracted | `loop` |
-| Loop gain margin, codes 0, 16, 31 | >= 6 dB | 18.9 | 18.5 | 19.2 | extracted | `loop` |
-| CMFB loop phase margin | >= 45 deg | 100.3 | 103.7 | 97.5 | extracted | `cmfb_loop` |
-| Centre-frequency error at the best code | <= 1 % | 0.22 | 0.27 | 0.51 | extracted | `tune` |
-| Tuning range | >= 50 % | 60.4 | 62.3 | 58.6 | extracted | `tune` |
-| Centre-frequency sigma/mean, code 16, 30 samples | <= 0.01 | 0.0027 | | | extracted | `f0_spread` |
-| Output common-mode error at READY, codes 0, 16, 31 | <= 10 mV | 4.5 | 3.6 | 0.7 | extracted | `wakeup`, `wakeup_c0`, `wakeup_c31` |
-| READY after PD falls | <= 500 ns | 450.4 | 450.7 | 450.3 | extracted | `wakeup` |
-| Whole circuit, gain at 10 MHz in transient, codes 0, 16, 31 | >= 30 dB | 34.5 | 32.8 | 35.5 | extracted | `wakeup`, `wakeup_c0`, `wakeup_c31` |
-| Active supply current | <= 8 mA | 6.26 | | | extracted | `wakeup` |
-| Power-down supply current | <= 5 uA | | | 0.64 | extracted | `powerdown` |
-| Bias settling, judged on a tail copy | <= 500 ns | 251 | 251 | 159 | extracted | `bias_start` |
-| Model against transistors, loaded gain at 10 MHz | <= 1 dB | 0.11 | 0.04 | 0.19 | model and extracted | `model` |
-| Sequencer bench failures, unknown outputs (RTL and mapped netlist, alone and around the model) | 0, 0 | 0, 0 | | | Icarus | `seq_bench` |
-| Sequencer routed, violations | 0 | 0 | | | OpenROAD, routed | `seq_flow` |
-| Sequencer worst setup slack, slow and fast, 5% derate | >= 0 ns | 17.24 | | | OpenROAD, routed | `seq_flow` |
-| Sequencer worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.22 | | | OpenROAD, routed | `seq_flow` |
-| Loop encirclements of -1 (project row) | 0 | 0 | 0 | 0 | extracted | `loop` |
-| Lowest boost rail after READY, codes 0, 16, 31 (project row) | >= 3.2 V | 3.52 | 3.35 | 3.68 | extracted | `wakeup`, `wakeup_c0`, `wakeup_c31` |
-| Worst feed-forward zero error, codes 0, 16, 31 (project row) | <= 20 % | 2.4 | 13.6 | 12.0 | extracted | `stages` |
-| Output common-mode excursion, bias_en to READY, codes 0, 16, 31 (project row) | <= 100 mV | 76.7 | 59.7 | 96.2 | extracted | `wakeup`, `wakeup_c0`, `wakeup_c31` |
-| Settled output common-mode error, code 16, worst of 30 samples (project row) | <= 10 mV | 7.7 | | | extracted | `cm_spread` |
-| Model's own loaded gain at 10 MHz, code 16 (project row) | >= 30 dB | 34.6 | 33.2 | 35.5 | model | `model` |
-| Noise at 10 MHz (stretch, .noise estimate) | <= 6 nV/rtHz | 5.77 | 5.56 | 5.75 | extracted | `noise` |
-| Input offset sigma, 30 samples (stretch) | <= 3 mV | 0.94 | | | extracted | `offset` |
+| Row | Limit | tt | ss_cold | ff_hot_lv | ss_cold_rc_low | ff_hot_rc_high | Source | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Loaded amplifier gain at 10 MHz | >= 30 dB | 34.7 | 33.2 | 34.4 | 35.0 | 34.4 | extracted | `loaded_ac` |
+| Loop phase margin, three settings | >= 45 deg | 69.1 | 66.9 | 56.9 | 54.2 | 80.2 | extracted | `loop` |
+| Loop gain margin, three settings | >= 6 dB | 19.4 | 18.9 | 19.7 | 19.1 | 19.5 | extracted | `loop` |
+| CMFB loop phase margin | >= 45 deg | 61.6 | 65.2 | 57.6 | 54.8 | 68.1 | extracted | `cmfb_loop` |
+| Centre-frequency error at the best band and code | <= 1 % | 0.19 | 0.11 | 0.48 | 0.26 | 0.57 | extracted | `tune` |
+| Tuning range, BAND low | >= 50 % | 54.5 | 56.4 | 52.2 | 51.9 | 57.6 | extracted | `tune` |
+| Centre-frequency sigma/mean, BAND low, code 16, 30 samples | <= 0.01 | 0.0038 | | | | | extracted | `f0_spread` |
+| Output common-mode error at READY, three settings (open) | <= 10 mV | 7.1 | 61.1 | 5.8 | 11.2 | 3.8 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
+| READY after PD falls, three settings | <= 500 ns | 450.4 | 450.7 | 450.4 | 450.7 | 450.3 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
+| Whole circuit, gain at 10 MHz in transient, three settings | >= 30 dB | 34.3 | 32.6 | 34.2 | 34.6 | 33.8 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
+| Active supply current | <= 8 mA | 6.44 |  |  |  |  | extracted | `wakeup` |
+| Power-down supply current | <= 5 uA |  |  |  |  | 0.64 | extracted | `powerdown` |
+| Bias settling, judged on a tail copy | <= 500 ns | 276 | 386 | 252 | 347 | 252 | extracted | `bias_start` |
+| Model against transistors, loaded gain at 10 MHz | <= 1 dB | 0.11 | 0.04 | 0.17 | 0.12 | 0.11 | model and extracted | `model` |
+| Sequencer bench failures, unknown outputs (RTL and mapped netlist, alone and around the model) | 0, 0 | 0, 0 | | | | | Icarus | `seq_bench` |
+| Sequencer routed, violations | 0 | 0 | | | | | OpenROAD, routed | `seq_flow` |
+| Sequencer worst setup slack, slow and fast, 5% derate | >= 0 ns | 17.24 | | | | | OpenROAD, routed | `seq_flow` |
+| Sequencer worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.22 | | | | | OpenROAD, routed | `seq_flow` |
+| Loop encirclements of -1 (project row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | `loop` |
+| CMFB DC loop gain (project row) | >= 30 dB | 61.8 | 63.5 | 48.5 | 55.1 | 64.5 | extracted | `cmfb_loop` |
+| Spare of 10 MHz inside both bands (project row) | >= 0.5 % | 29.12 | 7.40 | 9.74 | 2.08 | 0.57 | extracted | `tune` |
+| Lowest boost rail after READY, three settings (project row) | >= 3.2 V | 3.52 | 3.35 | 3.33 | 3.34 | 3.70 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
+| Worst feed-forward zero error, three settings (project row) | <= 20 % | 4.9 | 13.8 | 11.0 | 16.4 | 7.4 | extracted | `stages` |
+| Output common-mode excursion, bias_en to READY, three settings (project row, open) | <= 100 mV | 172.4 | 194.4 | 202.7 | 223.1 | 166.3 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
+| Settled output common-mode error, BAND low, code 16, worst of 30 samples (project row) | <= 10 mV | 5.2 |  | 6.4 | 7.8 |  | extracted | `cm_spread` |
+| Model's own loaded gain at 10 MHz, BAND low, code 16 (project row) | >= 30 dB | 34.6 | 33.2 | 34.2 | 34.8 | 34.3 | model | `model` |
+| Noise at 10 MHz (stretch, .noise estimate) | <= 6 nV/rtHz | 5.77 | 5.56 | 5.63 | 4.91 | 6.74 | extracted | `noise` |
+| Input offset sigma, 30 samples (stretch) | <= 3 mV | 1.11 | | | | | extracted | `offset` |
 
-The run ended with SIGNOFF PASS. The sequencer's rows are judged once, because logic simulation has no transistor corner and the flow times its own slow and fast corners, so their figures stand in the tt column.
+The run ended with SIGNOFF OPEN: the rows marked open above miss their limits and stand in `signoff/pending` (section 11). The noise stretch row is missed at ff_hot_rc_high (6.74 nV/rtHz), which gates nothing. The sequencer's rows are judged once, because logic simulation has no transistor corner and the flow times its own slow and fast corners, so their figures stand in the tt column.
 
-Where a row lists several codes, each corner's figure is the worst of them. The project adds rows of its own to the specification's. A loop with a right-half-plane pair can keep every unity crossing far from it, so the loop bench also counts the encirclements of -1. The bank switches were sized for a boost rail of 1.9 VDD at the slow corner, so the whole circuit's boost rail is held above 3.2 V. The zero-error row holds each feed-forward zero to the pole that it should cancel, with the output on the real network at the code. The DAC and the next resonator see the output common mode from bias_en on, so it is held within 100 mV of VCM through the wake-up, and its settled value is held within 10 mV of 0.6 VDD in every mismatch sample. The model's own loaded gain is held to the specification's 30 dB, because the agreement row alone cannot see a slip in a block that the model is built from. signoff prints the offset row as met on the schematic, although its deck runs the same extracted netlists as the others.
+Where a row lists several settings, each corner's figure is the worst of them. The three settings are (BAND low, code 0), (BAND low, code 16) and (BAND high, code 31). The project adds rows of its own to the specification's. A loop with a right-half-plane pair can keep every unity crossing far from it, so the loop bench also counts the encirclements of -1. The bank switches were sized for a boost rail of 1.9 VDD at the slow corner, so the whole circuit's boost rail is held above 3.2 V. The zero-error row holds each feed-forward zero to the pole that it should cancel, with the output on the real network at the code. The DAC and the next resonator see the output common mode from bias_en on, so it is to stay within 100 mV of VCM through the wake-up, and its settled value is held within 10 mV of 0.6 VDD in every mismatch sample at tt, ss_cold_rc_low and ff_hot_lv. The static error and the mismatch share that budget, so the CMFB's DC loop gain is held to 30 dB. The spare row holds 10 MHz at least 0.5% inside the span of both bands. The model's own loaded gain is held to the specification's 30 dB, because the agreement row alone cannot see a slip in a block that the model is built from. signoff prints the offset row as met on the schematic, although its deck runs the same extracted netlists as the others.
 
-Every row of the specification is built. `signoff/pending`, which CI prints, holds only the two corner crossings, run outside CI, where the centre-frequency error is missed (section 11).
+Every row of the specification is built. The CMFB that reaches 30 dB of DC loop gain removes its replica preset from the load gates at release, and the output common mode then settles too slowly at -40 C and leaves VCM by more than 100 mV during the wake-up. The common-mode error at READY (a row of the specification) is therefore missed at ss_cold and ss_cold_rc_low, and the excursion at every corner. Both stand in `signoff/pending` with the attempts made (note on the CMFB's DC loop gain), beside the tail headroom and the excursion at the crossings outside CI, and the parts of the full-scale and model work that are not built yet.
 
 ## 3. Ports
 
@@ -101,9 +102,9 @@ The macro's ports are listed below.
 
 ## 4. Operation
 
-While PD is high the sequencer is held in reset, the clock gate is closed, the bias is off, the output loads and the output tails are off, and the clamp gate is low. After PD falls the sequencer counts edges of CLK, including its two-stage synchroniser, and enables the bias, then the CMFB, then releases the outputs and raises READY (section 5). At cmfb_en the output tails ramp up over about 200 ns while the CMFB moves the load gates with them, so the output common mode stays within 100 mV of VCM from bias_en to READY. PD returns every output to zero at once from any state.
+While PD is high the sequencer is held in reset, the clock gate is closed, the bias is off, the output loads and the output tails are off, and the clamp gate is low. After PD falls the sequencer counts edges of CLK, including its two-stage synchroniser, and enables the bias, then the CMFB, then releases the outputs and raises READY (section 5). At cmfb_en the output tails ramp up over about 200 ns while the CMFB moves the load gates with them. The output common mode leaves VCM by up to about 200 mV near the end of the ramp and at release, and is within 10 mV of its target when READY rises (section 2). PD returns every output to zero at once from any state.
 
-The code pins select the bank through the level shifters, so a new code takes effect at once. The best code for 10 MHz differs by corner (code 12 at tt, 0 at ss_cold and 30 at ff_hot in the trim search of bench `tune`). The centre frequency at each code and corner is plotted in section 8.
+The code and band pins select the bank through the level shifters, so a new setting takes effect at once. The best setting for 10 MHz differs by corner. The trim search of bench `tune` gives BAND low, code 18 at tt, BAND low, code 4 at ss_cold, BAND high, code 20 at ff_hot_lv, BAND high, code 29 at ss_cold_rc_low and BAND low, code 0 at ff_hot_rc_high. The centre frequency at each setting and corner is plotted in section 8.
 
 ## 5. Wake-up timing
 
@@ -116,11 +117,11 @@ The sequencer's events are counted in rising edges of CLK after PD falls, as giv
 | release | 12 | 300 ns |
 | READY | 18 | 450 ns |
 
-The figure below shows the whole circuit waking from power-down at tt and code 16 (`make plots`, from `signoff sim signoff/baures.toml wakeup --corner tt`, extracted), with the sequencer's enables, the output common mode against 0.6 VDD and the differential output. READY rises 450.4 ns after PD falls, when the output common mode is 4.4 mV from its target, and its largest excursion before READY is 75.1 mV. The 10 MHz tone that starts at 700 ns gives a gain of 34.7 dB from node B to the output.
+The figure below shows the whole circuit waking from power-down at tt, BAND low and code 16 (`make plots`, from `signoff sim signoff/baures.toml wakeup --corner tt`, extracted), with the sequencer's enables, the output common mode against 0.6 VDD and the differential output. READY rises 450.4 ns after PD falls, when the output common mode is 7.1 mV from its target. Its largest excursion before READY is 147.8 mV, just after release, against the 100 mV of the project's row (open, section 2). The 10 MHz tone that starts at 700 ns gives a gain of 34.6 dB from node B to the output.
 
 ![Wake-up of the whole circuit at tt](doc/baures_wakeup.png)
 
-The common mode rings during the output-tail ramp after cmfb_en and at release, and is settled before READY.
+The common mode rises by about 50 mV during the output-tail ramp after cmfb_en, dips and rings for about 40 ns after the replica leaves the load gates at release, and is settled before READY at tt. At ss_cold it is still 61 mV away at READY.
 
 ## 6. Application conditions
 
@@ -200,9 +201,9 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow (`scripts/se
 
 ## 11. Verification
 
-The project's sign-off is `signoff`, a command installed on the machine, which the project needs and does not contain. `signoff run signoff/baures.toml` runs every bench at the three corners, with 30 fixed-seed mismatch samples where a row asks for them, and holds each figure to the specification's row. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the list `signoff/pending`, which CI prints.
+The project's sign-off is `signoff`, a command installed on the machine, which the project needs and does not contain. `signoff run signoff/baures.toml` runs every bench at the five corners, with 30 fixed-seed mismatch samples where a row asks for them, and holds each figure to the specification's row. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the list `signoff/pending`, which CI prints.
 
-The benches are plain ngspice decks in `benches/`. Each small-signal bench first runs the real charge pump and level shifters on a clock for 600 ns and sets its boost rail to the lowest level they hold. The loop gain comes from a differential Tian probe on both outputs. Its margins and its encirclements of -1 are measured by `scripts/loop_margins.tcl`, the trim search by `scripts/tune.tcl` and the stage fit by `scripts/stage_fit.tcl`. The stage fit (bench `stages`) runs the amplifier open loop on the real network and banks at codes 0, 16 and 31, with node B held at the reference, and fits the output at its admittance from 7 to 14 MHz. The whole-circuit wake-up runs at codes 0, 16 and 31 (`wakeup_c0`, `wakeup`, `wakeup_c31`), and `cm_spread` settles the output common mode in 30 fixed-seed mismatch samples. The command bench `model` compares the model with the transistors (section 9).
+The benches are plain ngspice decks in `benches/`. Each small-signal bench first runs the real charge pump and level shifters on a clock for 600 ns and sets its boost rail to the lowest level they hold. The loop gain comes from a differential Tian probe on both outputs. Its margins and its encirclements of -1 are measured by `scripts/loop_margins.tcl`, the trim search by `scripts/tune.tcl` and the stage fit by `scripts/stage_fit.tcl`. The stage fit (bench `stages`) runs the amplifier open loop on the real network and banks at (BAND low, code 0), (BAND low, code 16) and (BAND high, code 31), with node B held at the reference, and fits the output at its admittance from 7 to 14 MHz. The loop runs at the same three settings. The whole-circuit wake-up runs at them too (`wakeup_low`, `wakeup`, `wakeup_high`), and `cm_spread` settles the output common mode in 30 fixed-seed mismatch samples at tt, ss_cold_rc_low and ff_hot_lv. The trim search (`tune`) measures the 32 codes of both bands and prints the best band and code, the tuning range of the 5-bit bank with BAND low, and the spare by which 10 MHz lies inside the span of both bands. The command bench `model` compares the model with the transistors (section 9).
 
 The sequencer's testbench (`tests/seq/run.tcl`, bench `seq_bench`) runs in Icarus on the RTL and on the mapped netlist. Its logic bench checks every event at its counted edge, PD from every state and short PD pulses, and counts any unknown output, so the reset test fails on one. Its macro bench runs the sequencer around the model (`model/baures_macro.sv`) at code 0 and code 16 with BAND low and at code 31 with BAND high, with PD pulses inside the sequence, and checks READY and the model's output common mode (within 100 mV of 0.6 VDD from bias_en to READY, within 10 mV when READY rises). The flow script prints the routed design's violations (detailed-route DRC, antennas, open supply pins, and slew, capacitance and fanout at both corners) and the worst setup and hold slack of the two corners.
 
