@@ -71,7 +71,7 @@ The table gives each row of the specification, and the project's own rows, with 
 | CMFB DC loop gain (project row) | >= 30 dB | 61.8 | 63.5 | 48.5 | 55.1 | 64.5 | extracted | `cmfb_loop` |
 | Spare of 10 MHz inside both bands (project row) | >= 0.5 % | 29.12 | 7.40 | 9.74 | 2.08 | 0.57 | extracted | `tune` |
 | Lowest boost rail after READY, three settings (project row) | >= 3.2 V | 3.52 | 3.35 | 3.33 | 3.34 | 3.70 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
-| Worst feed-forward zero error, three settings (project row) | <= 20 % | 4.9 | 13.8 | 11.0 | 16.4 | 7.4 | extracted | `stages` |
+| Worst feed-forward zero error, three settings (project row) | <= 20 % | 6.7 | 16.7 | 14.5 | 16.4 | 7.6 | extracted | `stages` |
 | Output common-mode excursion, bias_en to READY, three settings (project row, open) | <= 100 mV | 172.4 | 194.4 | 202.7 | 223.1 | 166.3 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
 | Settled output common-mode error, BAND low, code 16, worst of 30 samples (project row) | <= 10 mV | 5.2 |  | 6.4 | 7.8 |  | extracted | `cm_spread` |
 | Model's own loaded gain at 10 MHz, BAND low, code 16 (project row) | >= 30 dB | 34.6 | 33.2 | 34.2 | 34.8 | 34.3 | model | `model` |
@@ -137,17 +137,17 @@ The macro meets the rows of section 2 under the following conditions:
 
 The following figures are characterised but hold no row, or only a stretch row. They come from the same run as section 2, extracted.
 
-| Figure | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|
-| Input-referred noise at 10 MHz, .noise estimate (nV/rtHz) | 5.77 | 5.56 | 5.75 | `noise` |
-| Input offset sigma before trim, 30 samples (mV) | 0.94 | | | `offset` |
-| Feed-forward zero error, code 0 (%) | 2.4 | 13.6 | 3.4 | `stages` |
-| Feed-forward zero error, code 16 (%) | 2.1 | 13.0 | 8.9 | `stages` |
-| Feed-forward zero error, code 31 (%) | 2.2 | 12.2 | 12.0 | `stages` |
-| Active supply current, code 16 (mA) | 6.26 | 4.09 | 9.19 | `wakeup` |
-| Power-down supply current, CLK running (uA) | | | 0.64 | `powerdown` |
+| Figure | tt | ss_cold | ff_hot_lv | ss_cold_rc_low | ff_hot_rc_high | Bench |
+|---|---|---|---|---|---|---|
+| Input-referred noise at 10 MHz, .noise estimate (nV/rtHz) | 5.77 | 5.56 | 5.63 | 4.91 | 6.74 | `noise` |
+| Input offset sigma before trim, 30 samples (mV) | 1.11 | | | | | `offset` |
+| Feed-forward zero error, BAND low, code 0 (%) | 6.7 | 16.7 | 14.5 | 10.4 | 7.6 | `stages` |
+| Feed-forward zero error, BAND low, code 16 (%) | 4.7 | 15.7 | 10.8 | 10.5 | 7.6 | `stages` |
+| Feed-forward zero error, BAND high, code 31 (%) | 4.9 | 13.8 | 11.0 | 16.4 | 7.4 | `stages` |
+| Active supply current, BAND low, code 16 (mA) | 6.44 | 4.21 | 8.48 | 6.00 | 6.54 | `wakeup` |
+| Power-down supply current, CLK running (uA) | | | | | 0.64 | `powerdown` |
 
-The input noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The active current has its row at tt alone. It rises to 9.19 mA at ff_hot, where every tail follows the constant-gm bias. The inner feed-forward zeros stay within 4% of their poles at every corner. The output zero moves with 1/RC while the output pole is set by the tuned network, so it misses by up to 13.6% at ss_cold (note on feed-forward zero cancellation). The stage fit of `stages` at tt and code 16 gives p1 = 3.8 MHz, p2 = 79.2 MHz, p3 = 43.4 MHz and an output pole of 18.4 MHz, with zeros at 78.9, 44.3 and 18.5 MHz.
+The input noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. It misses the stretch row at ff_hot_rc_high. The active current has its row at tt alone. It rises to 8.48 mA at ff_hot_lv, where every tail follows the constant-gm bias. The output zero moves with 1/RC while the output pole is set by the tuned network and the band, so it misses by up to 16.7% at ss_cold (note on feed-forward zero cancellation). xc1 is centred between ss_cold at BAND low, code 0 and ss_cold_rc_low at BAND high, code 31.
 
 ## 8. Typical curves
 
@@ -155,7 +155,7 @@ The figure below gives the amplifier's gain from node B to the output, in place 
 
 ![Loaded amplifier gain and phase](doc/baures_loaded_gain.png)
 
-The next figure gives the differential loop gain of the loaded resonator at code 16 and the three corners, from the Tian probe of bench `loop` (`make plots`, extracted), with the margins that `scripts/loop_margins.tcl` measures. The loop last crosses unity between 680 and 905 MHz, with phase margins of 81.6, 80.8 and 76.9 deg and gain margins of 19.2, 18.7 and 19.4 dB at tt, ss_cold and ff_hot. The notch at the centre frequency adds two more unity crossings. At code 0 one of these sets the row's worst phase margin, 56.1 deg at ff_hot, which this plot of code 16 does not show.
+The next figure gives the differential loop gain of the loaded resonator at BAND low, code 16 and the five corners, from the Tian probe of bench `loop` (`make plots`, extracted), with the margins that `scripts/loop_margins.tcl` measures. The worst phase margin there is 58.0 deg at ff_hot_lv, and the worst gain margin 19.3 dB at ss_cold. The notch at the centre frequency adds two more unity crossings. Over the three settings the row's worst phase margin is 54.2 deg, at ss_cold_rc_low, which this plot does not show.
 
 ![Loop gain of the loaded resonator](doc/baures_loop_gain.png)
 
@@ -187,12 +187,12 @@ The amplifier core, its bias and the CMFB are drawn by Magic Tcl scripts in `lay
 
 The core is 57 copies of one unit cell. Its pair row is dummy, A, A, B, B, B, B, A, A, dummy (2 um fingers, shared tails), common-centroid, with its 16/0.5 tail in a row beneath. Each row of units is one node, from stage 1 at the top (next to the node loads and capacitors) to the five rows of feed-forward 3 at the bottom (next to the cascodes). Row buses on metal 2 run to metal 3 trunks, P nets on the left and N nets on the right, so the two halves of every node are routed as mirror images. The load resistors of each node are one row of four, dummy, P, N, dummy, and each node's MIM capacitor sits beside them. The cascodes, their bias and the 384/1 output loads are drawn below the array as mirror images.
 
-The cells' sizes and wiring capacitance from the last run of `signoff run signoff/core.toml` are given below.
+The cells' bounding boxes, read from the GDS that `make layout` writes on this revision, are given below. The wiring capacitance of the bias was read from an earlier run of `signoff run signoff/core.toml`, and that of the redrawn core and CMFB was not read again.
 
 | Cell | Width x height (um) | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|---|
-| `baures_core` | 114.4 x 283.0 | 32,372 | 2,597 |
-| `baures_cmfb` | 67.2 x 109.1 | 7,327 | 467 |
+| `baures_core` | 114.4 x 283.8 | 32,464 | not read |
+| `baures_cmfb` | 74.2 x 212.5 | 15,764 | not read |
 | `baures_bias` | 68.4 x 97.0 | 6,637 | 351 |
 
 The benches simulate these extractions with parallel fingers merged into nf devices (`make extracted`, `scripts/merge_fingers.tcl`), which keeps every capacitor of the extraction and gives the same loaded gain as the unmerged netlist within 0.002 dB at tt.
