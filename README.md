@@ -159,7 +159,7 @@ The next figure gives the differential loop gain of the loaded resonator at BAND
 
 ![Loop gain of the loaded resonator](doc/baures_loop_gain.png)
 
-The last figure gives the centre frequency against the code in both bands at the five sign-off corners, from the model and from the transistor trim search (`make model_sweep`, extracted). The model sits below the transistors, by up to 1.3% (section 9). Its table is `doc/model_sweep_table.rst`.
+The last figure gives the centre frequency against the code in both bands at the five sign-off corners, from the model and from the transistor trim search (`make model_sweep` on revision 347d044, extracted, before xc1 was re-centred and the CMFB redrawn). The model sits below the transistors, by up to 1.3% (section 9). Its table is `doc/model_sweep_table.rst`.
 
 ![Centre frequency against code](doc/baures_f0_code.png)
 
