@@ -23,7 +23,7 @@ set track_pitch 0.6
 set row_gap     0.6
 set device_gap  1.0
 set trunk_nets  {VSS VDD TAIL_A MIRROR MIRROR_B MIRROR_N DIODE_FOOT SINK_FOOT VCM
-                 GATE_A NBIAS NBIASO CMFB_EN CMFB_EN_B RELEASE RELEASE_B RAMP
+                 GATE_A NBIAS NBIASO CMFB_EN CMFB_EN_B RELEASE RELEASE_B RAMP PN PG LIM
                  REPLICA_RETURN REPLICA CMG SENSE OUTP OUTN}
 set trunk_wide  {VSS 1.2 VDD 1.2}
 
@@ -261,17 +261,27 @@ set left_width 0.0
 # enables and pull-downs
 set y 0.0
 set y [mos_row $y [list \
-    [list [nfet w 0.42 l 8] {GATE_A NBIAS} CMFB_EN VSS] \
+    [list [nfet w 1 l 0.5] {GATE_A NBIAS} CMFB_EN VSS] \
     [list [nfet w 1 l 0.15] {VSS GATE_A} CMFB_EN_B VSS] \
-    [list [nfet w 1 l 0.15] {VSS NBIASO} CMFB_EN_B VSS] \
     [list [nfet w 1 l 0.15] {VSS CMFB_EN_B} CMFB_EN VSS] \
     [list [nfet w 1 l 0.15] {VSS RELEASE_B} RELEASE VSS]]]
 
 # output tail bias and trickle sink
 set y [mos_row $y [list \
     [list [nfet w 1.92 l 2] {VSS RAMP} NBIAS VSS] \
-    [list [nfet w 1.92 l 2] {VSS NBIASO} NBIASO VSS] \
+    [list [nfet w 1.92 l 2.5] {VSS NBIASO} NBIASO VSS] \
     [list [nfet w 0.5 l 2] {VSS REPLICA_RETURN} NBIAS VSS]]]
+
+# output tail precharge and its limiter
+set y [mos_row $y [list \
+    [list [nfet w 4 l 0.5] {VSS PN} NBIAS VSS] \
+    [list [nfet w 1 l 0.15] {PN PG} CMFB_EN_B VSS] \
+    [list [nfet w 4 l 0.15] {LIM NBIASO} CMFB_EN_B VSS]]]
+set y [mos_row $y [list \
+    [list [pfet w 4 l 0.5] {VDD PG} PG VDD] \
+    [list [pfet w 2 l 1] {VDD NBIASO} PG VDD] \
+    [list [pfet w 1 l 0.15] {VDD PG} CMFB_EN_B VDD]]]
+set y [mos_row $y [list [list [nfet w 10 l 0.5 nf 32] [alternate 32 VSS LIM] [lrepeat 32 LIM] VSS]]]
 
 # Release switches, four single fingers each. The generator staggers the gate
 # contacts of short multi-finger devices, which the rows do not route.
@@ -289,11 +299,12 @@ set y [mos_row $y [list \
     [list [pfet w 2 l 0.25] {VDD CMFB_EN_B} CMFB_EN VDD] \
     [list [pfet w 2 l 0.25] {VDD RELEASE_B} RELEASE VDD] \
     [list [pfet w 8 l 2] {VDD RAMP} RAMP VDD] \
-    [list [pfet w 8 l 2] {VDD NBIASO} RAMP VDD]]]
+    [list [pfet w 8 l 2.5] {VDD NBIASO} RAMP VDD]]]
 
-# error tail and replica sink
+# error tail, its standing quarter, and replica sink
 set y [mos_row $y [list \
-    [list [nfet w 4 l 0.5 nf 16] [alternate 16 VSS TAIL_A] [lrepeat 16 GATE_A] VSS] \
+    [list [nfet w 4 l 0.5 nf 12] [alternate 12 VSS TAIL_A] [lrepeat 12 GATE_A] VSS] \
+    [list [nfet w 4 l 0.5 nf 4] [alternate 4 VSS TAIL_A] [lrepeat 4 NBIAS] VSS] \
     [list [nfet w 5.375 l 0.5 nf 8] [alternate 8 VSS REPLICA_RETURN] [lrepeat 8 NBIASO] VSS]]]
 
 # error pair

@@ -15,7 +15,7 @@ T {Error pair and replica sink} -60 -110 0 0 0.4 0.4 {}
 T {Error pair 32/1 in sixteen fingers on a 200 uA tail: area for its offset. Both drains sit on pfet diodes,
 because CMG falls to 0.26 V at ss_cold_rc_low and a pair drain there would be in triode; on with CMFB_EN} -60 -80 0 0 0.25 0.25 {}
 T {Replica sink 43/0.5 on NBIASO: an eighth of the output tails, so the preset follows them as they ramp; switched off CMG at RELEASE} 360 -50 0 0 0.25 0.25 {}
-T {Error tail: four copies of the 100 uA bias diode} -60 220 0 0 0.25 0.25 {}
+T {Error tail: 48/0.5 on CMFB_EN and 16/0.5 always on, together four copies of the 100 uA bias diode} -60 220 0 0 0.25 0.25 {}
 T {Load gates} 760 -340 0 0 0.4 0.4 {}
 T {Replica of the output loads: 51.5/1, an eighth of one 384/1 load at an eighth of its current, trimmed for the error pair.
 Its low impedance lets CMG follow the output tails as NBIASO ramps. Before CMFB_EN it carries only the
@@ -26,9 +26,9 @@ T {Loop compensation} 1360 -640 0 0 0.4 0.4 {}
 T {0.2 pF from CMG to each output: Miller on the load gates, over 80 degrees of margin at every corner.
 The two cancel for the differential signal, which sees them as part of its output capacitance.} 1360 -610 0 0 0.25 0.25 {}
 T {Tail enables} -60 300 0 0 0.4 0.4 {}
-T {Pass devices at NBIAS and pull-downs carry no current. The error-tail pass device is 0.42/8
-so the tail ramps in about 30 ns and the mirror can follow it; a fast step pulls CMG down and lifts the outputs.
-The pull-down on NBIASO holds the output tails off until CMFB_EN.} -60 330 0 0 0.25 0.25 {}
+T {Pass devices at NBIAS and pull-downs carry no current. The error-tail pass device is 1/0.5, so the rest
+of the tail comes on within a few ns of CMFB_EN; at 0.42/8 it took 50 to 70 ns at ss_cold, and the output
+tails had left the outputs by then.} -60 330 0 0 0.25 0.25 {}
 T {Enable inverter, minimum size} 960 240 0 0 0.25 0.25 {}
 
 C {devices/iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
@@ -110,8 +110,8 @@ C {devices/lab_pin.sym} 220 0 0 1 {name=l18 lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8.sym} 100 150 0 0 {name=M3
 L=0.5
-W=64
-nf=16
+W=48
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -186,8 +186,8 @@ C {devices/lab_pin.sym} 820 -170 0 0 {name=l37 lab=REPLICA}
 C {devices/lab_pin.sym} 820 -200 0 1 {name=l38 lab=VDD}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M9
-L=8
-W=0.42
+L=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -224,24 +224,6 @@ C {devices/lab_pin.sym} 220 430 0 0 {name=l49 lab=VSS}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l50 lab=VSS}
 
 
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M13
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 620 370 0 0 {name=l59 lab=NBIASO}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l60 lab=CMFB_EN_B}
-C {devices/lab_pin.sym} 620 430 0 0 {name=l61 lab=VSS}
-C {devices/lab_pin.sym} 620 400 0 1 {name=l62 lab=VSS}
 
 
 C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M17
@@ -367,7 +349,7 @@ C {devices/lab_pin.sym} 1620 170 0 0 {name=l206 lab=VDD}
 C {devices/lab_pin.sym} 1620 200 0 1 {name=l207 lab=VDD}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=M23
-L=2
+L=2.5
 W=8
 nf=1
 mult=1
@@ -386,7 +368,7 @@ C {devices/lab_pin.sym} 1820 170 0 0 {name=l210 lab=VDD}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=l211 lab=VDD}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1800 400 0 0 {name=M24
-L=2
+L=2.5
 W=1.92
 nf=1
 mult=1
@@ -404,11 +386,11 @@ C {devices/lab_pin.sym} 1780 400 0 0 {name=l213 lab=NBIASO}
 C {devices/lab_pin.sym} 1820 430 0 0 {name=l214 lab=VSS}
 C {devices/lab_pin.sym} 1820 400 0 1 {name=l215 lab=VSS}
 T {Output tail bias} 1360 120 0 0 0.4 0.4 {}
-T {NBIASO feeds the tails of stage 4 and feed-forward 3, held low until CMFB_EN. Then 3 uA from an
-8/2 mirror charges their 3.5 pF of gates into a 1.92/2 diode at the bias diode's current density.
+T {NBIASO feeds the tails of stage 4 and feed-forward 3. From CMFB_EN 2.4 uA from an 8/2.5 mirror charges
+their 3.5 pF of gates from the precharge level into a 1.92/2.5 diode at the bias diode's current density.
 Long devices: their mismatch moves every output tail and dominated the common-mode spread at 1/0.5.
-The output current ramps over about 200 ns, slowly enough for the replica and the loop to follow it,
-because a 10% mismatch of 2 mA moves the outputs by 30 mV/ns. NBIASO settles before READY.} 1360 150 0 0 0.25 0.25 {}
+L = 2.5 slows the ramp through the knee, where CMG moves fastest, so the loop can follow it at ff;
+a 10% mismatch of 2 mA moves the outputs by 30 mV/ns. At ss_cold NBIASO is still rising at READY.} 1360 150 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/res_high_po.sym} 900 -100 0 0 {name=R3
 W=1.41
@@ -643,3 +625,169 @@ C {devices/lab_pin.sym} 780 -740 0 0 {name=l321 lab=RELEASE}
 C {devices/lab_pin.sym} 820 -710 0 0 {name=l322 lab=REPLICA_RETURN}
 C {devices/lab_pin.sym} 820 -740 0 1 {name=l323 lab=VDD}
 T {pfet 20/0.15 beside M31: CMG sits near 1.3 V while the output tails ramp, where the nfet alone does not conduct} 860 -700 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 650 0 0 {name=M46
+L=0.5
+W=16
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 620 0 0 {name=l408 lab=TAIL_A}
+C {devices/lab_pin.sym} 280 650 0 0 {name=l409 lab=NBIAS}
+C {devices/lab_pin.sym} 320 680 0 0 {name=l410 lab=VSS}
+C {devices/lab_pin.sym} 320 650 0 1 {name=l411 lab=VSS}
+
+T {Standing error tail 16/0.5, a quarter of the 200 uA, on from BIAS_EN: the mirrors are biased when CMFB_EN
+brings the rest, so the loop takes hold within a few ns. The tail from zero rang the outputs at ff_hot_rc_high} 0 700 0 0 0.25 0.25 {}
+T {Output tail precharge} 0 850 0 0 0.4 0.4 {}
+T {From BIAS_EN to CMFB_EN M43 lifts NBIASO with 5.5 uA into M39, a diode of 320/0.5 at L of the output tails,
+so NBIASO stops near their threshold, with about 0.3% of their current, at every corner. The ramp then starts at
+the knee instead of crossing 0.4 to 0.7 V of dead range, and ends before READY at ss_cold.
+M39 also holds NBIASO low in power-down. All of it is off after CMFB_EN.} 0 880 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M41
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l412 lab=PN}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l413 lab=NBIAS}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l414 lab=VSS}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l415 lab=VSS}
+
+T {quarter unit tail: 22 uA} -60 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M44
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 970 0 0 {name=l416 lab=PG}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l417 lab=CMFB_EN_B}
+C {devices/lab_pin.sym} 220 1030 0 0 {name=l418 lab=PN}
+C {devices/lab_pin.sym} 220 1000 0 1 {name=l419 lab=VSS}
+
+T {switch, off at CMFB_EN} 140 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=M42
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 970 0 0 {name=l420 lab=VDD}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l421 lab=PG}
+C {devices/lab_pin.sym} 420 1030 0 0 {name=l422 lab=PG}
+C {devices/lab_pin.sym} 420 1000 0 1 {name=l423 lab=VDD}
+
+T {diode of the 22 uA} 340 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=M43
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 970 0 0 {name=l424 lab=VDD}
+C {devices/lab_pin.sym} 580 1000 0 0 {name=l425 lab=PG}
+C {devices/lab_pin.sym} 620 1030 0 0 {name=l426 lab=NBIASO}
+C {devices/lab_pin.sym} 620 1000 0 1 {name=l427 lab=VDD}
+
+T {a quarter of it: 5.5 uA, more overshot the knee at ff} 540 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1000 0 0 {name=M45
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 970 0 0 {name=l428 lab=VDD}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l429 lab=CMFB_EN_B}
+C {devices/lab_pin.sym} 920 1030 0 0 {name=l430 lab=PG}
+C {devices/lab_pin.sym} 920 1000 0 1 {name=l431 lab=VDD}
+
+T {holds M42 and M43 off after CMFB_EN} 840 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=M39
+L=0.5
+W=320
+nf=32
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 970 0 0 {name=l432 lab=LIM}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l433 lab=LIM}
+C {devices/lab_pin.sym} 1220 1030 0 0 {name=l434 lab=VSS}
+C {devices/lab_pin.sym} 1220 1000 0 1 {name=l435 lab=VSS}
+
+T {limiter, 1/4.3 of the output tails in W/L} 1140 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=M40
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 970 0 0 {name=l436 lab=NBIASO}
+C {devices/lab_pin.sym} 1480 1000 0 0 {name=l437 lab=CMFB_EN_B}
+C {devices/lab_pin.sym} 1520 1030 0 0 {name=l438 lab=LIM}
+C {devices/lab_pin.sym} 1520 1000 0 1 {name=l439 lab=VSS}
+
+T {switch, off at CMFB_EN} 1440 1050 0 0 0.2 0.2 {}
