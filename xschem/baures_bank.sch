@@ -31,8 +31,8 @@ C {devices/ipin.sym} -600 310 0 0 {name=p14 lab=K4}
 C {devices/ipin.sym} -600 350 0 0 {name=p15 lab=SB}
 C {devices/ipin.sym} -600 380 0 0 {name=p16 lab=KB}
 
-T {33.53/33.53: 2.27 pF, so that BAND low, code 0 lies above 10 MHz with R and C high at 85 C} -280 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 0 0 0 {name=CF W=33.53 L=33.53 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {33.36/33.36: 2.25 pF, so that BAND low, code 0 lies above 10 MHz with R and C high at 85 C} -280 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 0 0 0 {name=CF W=33.36 L=33.36 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 -30 0 1 {name=l1 lab=NODE}
 C {devices/lab_pin.sym} -300 30 0 1 {name=l2 lab=COMMON}
 
