@@ -230,12 +230,13 @@ Findings 8 and 14 above are replaced by finding 17.
      - Between bias_en and cmfb_en both outputs fall to 0.11 V, because the output
        tails turn on in a few ns while the load gates slew from VDD.
      - medium
-     - Stage 4 and feed-forward 3 take their tail bias from NBIASO, which the CMFB holds
-       low until CMFB_EN and then charges from 3 uA into a scaled diode, so the output
-       current ramps over about 200 ns. A replica of an eighth of the output stage on
-       NBIASO moves the load gates with the tails, and the cascode gates rise over about
-       100 ns after bias_en. Seven attempts are recorded in the note on the wake-up
-       excursion.
+     - Stage 4 and feed-forward 3 take their tail bias from NBIASO, which the CMFB
+       precharges from bias_en to the tails' threshold (5.5 uA into a 320/0.5 limiter
+       diode) and from CMFB_EN charges from 2.4 uA into a scaled diode. A replica of an
+       eighth of the output stage on NBIASO moves the load gates with the tails, and the
+       cascode gates rise over about 100 ns after bias_en. Seven attempts are recorded in
+       the note on the wake-up excursion, and the precharge in Section 4 of the note on
+       the CMFB's DC loop gain.
      - ``wakeup``, ``wakeup_c0`` and ``wakeup_c31`` (rows ``wake_excursion``).
    * - 24
      - The output common-mode error under mismatch has a sigma of 5.5 mV at tt, and 3
@@ -385,8 +386,10 @@ and 40 to 46 belong to later work and are not entered yet. The crossing ss, 85 C
        own sink. Both pair drains sit on pfet diodes whose outputs reach CMG (one
        through an nfet mirror), because a pair drain on CMG is in triode at CMG's low
        level. The DC gain is 48.5 to 64.5 dB and the phase margin 54.8 deg or more.
-       The wake-up excursion rose past 100 mV and is open after seven attempts (note
-       on the CMFB's DC loop gain).
+       The output tails' knee, which came after release at ss_cold, is moved to
+       CMFB_EN by a precharge of NBIASO, and a quarter of the error tail stands from
+       bias_en. The wake-up excursion stays over 100 mV at some settings after twelve
+       attempts (note on the CMFB's DC loop gain, Sections 3 and 4).
      - ``cmfb_loop`` at the five corners (rows ``cmfb_pm`` and ``cmfb_dc_gain``);
        ``cm_spread`` at tt, ss_cold_rc_low and ff_hot_lv.
    * - 38

@@ -24,7 +24,7 @@ The blocks are listed in the following table. Leaf cells are xschem schematics, 
 |---|---|---|
 | `baures_pair` | `xschem/baures_pair.sch` | Unit nfet_01v8 pair (W = 8 um, L = 0.5 um a side) with its own 100 uA tail and its end dummies |
 | `baures_core` | `spice/baures_core.spice`, `layout/baures_core.tcl` | Four-stage feed-forward amplifier, 57 unit pairs, output cascodes and loads |
-| `baures_cmfb` | `xschem/baures_cmfb.sch`, `layout/baures_cmfb.tcl` | Output common-mode loop, and the output tails' bias (NBIASO), released at cmfb_en with a replica of the output stage that leaves the load gates at release |
+| `baures_cmfb` | `xschem/baures_cmfb.sch`, `layout/baures_cmfb.tcl` | Output common-mode loop, and the output tails' bias (NBIASO), precharged to their threshold from bias_en and ramped from cmfb_en with a replica of the output stage that leaves the load gates at release |
 | `baures_bias` | `xschem/baures_bias.sch`, `layout/baures_bias.tcl` | Constant-gm reference with start-up, and the 0.6 VDD common-mode divider |
 | `baures_clamp` | `xschem/baures_clamp.sch` | Thick-oxide switch across the outputs until release |
 | `baures_network` | `xschem/baures_network.sch` | R1, R2 (10 kOhm) and Rq (5.2 kOhm) of both halves, res_high_po |
@@ -39,7 +39,7 @@ The blocks are listed in the following table. Leaf cells are xschem schematics, 
 | `baures_model` | `model/baures_model.sv` | Real-number model of the analog part (section 9) |
 | `baures_macro` | `model/baures_macro.sv` | The model with the sequencer, for the sequencer's testbench |
 
-The amplifier's main path has 6, 3, 1 and 3 units in its four stages, and its feed-forward paths have 1, 3 and 40 units. Node 1 is the slow node (4.0 MHz at tt), and each feed-forward zero sits on the pole of the node that its path drives: every inner node is a res_high_po load and a MIM capacitor, and every gain is a unit gm, tied to 1/R by the constant-gm bias, times a load. Feed-forward 3 drives the outputs through nfet cascodes, so the network sets the output's conductance, and the loop crosses unity near 1 GHz. Stage 4 and feed-forward 3 take their tail bias from NBIASO, which the CMFB releases at cmfb_en and ramps over about 200 ns while a replica of the output stage presets the load gates (CMG). At release the replica leaves CMG, whose impedance then gives the common-mode loop a DC gain of 48 dB or more. Both sides of the CMFB's error pair reach CMG through mirrors, because a pair drain on CMG would be in triode at its low level.
+The amplifier's main path has 6, 3, 1 and 3 units in its four stages, and its feed-forward paths have 1, 3 and 40 units. Node 1 is the slow node (4.0 MHz at tt), and each feed-forward zero sits on the pole of the node that its path drives: every inner node is a res_high_po load and a MIM capacitor, and every gain is a unit gm, tied to 1/R by the constant-gm bias, times a load. Feed-forward 3 drives the outputs through nfet cascodes, so the network sets the output's conductance, and the loop crosses unity near 1 GHz. Stage 4 and feed-forward 3 take their tail bias from NBIASO, which the CMFB precharges to their threshold from bias_en and ramps from cmfb_en while a replica of the output stage presets the load gates (CMG). At release the replica leaves CMG, whose impedance then gives the common-mode loop a DC gain of 48 dB or more. Both sides of the CMFB's error pair reach CMG through mirrors, because a pair drain on CMG would be in triode at its low level.
 
 Every node of the network sits at 0.6 VDD, where no thin-oxide switch turns on, so the bank switches and the clamp are nfet_g5v0d10v5 devices on the boost rail. The bank keepers are thin-oxide devices with their gates at VDD. They sit in weak inversion at KVCM, a divider of their own, which holds an off bit at the common mode at DC and lets it float at 10 MHz.
 
@@ -102,7 +102,7 @@ The macro's ports are listed below.
 
 ## 4. Operation
 
-While PD is high the sequencer is held in reset, the clock gate is closed, the bias is off, the output loads and the output tails are off, and the clamp gate is low. After PD falls the sequencer counts edges of CLK, including its two-stage synchroniser, and enables the bias, then the CMFB, then releases the outputs and raises READY (section 5). At cmfb_en the output tails ramp up over about 200 ns while the CMFB moves the load gates with them. The output common mode leaves VCM by up to about 200 mV near the end of the ramp and at release, and is within 10 mV of its target when READY rises (section 2). PD returns every output to zero at once from any state.
+While PD is high the sequencer is held in reset, the clock gate is closed, the bias is off, the output loads and the output tails are off, and the clamp gate is low. After PD falls the sequencer counts edges of CLK, including its two-stage synchroniser, and enables the bias, then the CMFB, then releases the outputs and raises READY (section 5). From bias_en the CMFB lifts the output tails' bias to their threshold, and at cmfb_en it ramps them up while it moves the load gates with them. The output common mode leaves VCM by up to about 160 mV as the tails pass their threshold, which at ss_cold comes after release, and is within 10 mV of its target when READY rises (section 2). PD returns every output to zero at once from any state.
 
 The code and band pins select the bank through the level shifters, so a new setting takes effect at once. The best setting for 10 MHz differs by corner. The trim search of bench `tune` gives BAND low, code 18 at tt, BAND low, code 4 at ss_cold, BAND high, code 20 at ff_hot_lv, BAND high, code 29 at ss_cold_rc_low and BAND low, code 0 at ff_hot_rc_high. The centre frequency at each setting and corner is plotted in section 8.
 
