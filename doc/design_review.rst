@@ -386,17 +386,18 @@ and 40 to 46 belong to later work and are not entered yet. The crossing ss, 85 C
        own sink. Both pair drains sit on pfet diodes whose outputs reach CMG (one
        through an nfet mirror), because a pair drain on CMG is in triode at CMG's low
        level. The DC gain is 48.5 to 64.5 dB and the phase margin 54.8 deg or more.
-       The output tails' knee, which came after release at ss_cold, is moved to
-       CMFB_EN by a precharge of NBIASO, and a quarter of the error tail stands from
-       bias_en. The wake-up excursion stays over 100 mV at some settings after twelve
-       attempts (note on the CMFB's DC loop gain, Sections 3 and 4).
+       A precharge of NBIASO to the output tails' threshold moves their knee towards
+       CMFB_EN, and a quarter of the error tail stands from bias_en. The error at READY
+       holds at every corner and setting; at BAND low, code 0 the knee still comes
+       after release at the slow corners, and that excursion stays over 100 mV after
+       twelve attempts (note on the CMFB's DC loop gain, Sections 3 and 4).
      - ``cmfb_loop`` at the five corners (rows ``cmfb_pm`` and ``cmfb_dc_gain``);
        ``cm_spread`` at tt, ss_cold_rc_low and ff_hot_lv.
    * - 38
      - A 5-bit span of 1.53 tunes only about 48.6% at ss, -40 C with the passives
        low, because the resonator keeps part of the bank's span.
      - high
-     - The 5-bit span is 1.57 (units of 41.8 fF on a 2.27 pF fixed part), so the
+     - The 5-bit span is 1.58 (units of 41.8 fF on a 2.25 pF fixed part), so the
        tuning row holds with BAND low at every corner. The largest step is 1.9%, which
        bounds the best-code error near 0.95%.
      - ``tune`` with BAND low at the five corners (row ``tune_range``).

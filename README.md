@@ -28,7 +28,7 @@ The blocks are listed in the following table. Leaf cells are xschem schematics, 
 | `baures_bias` | `xschem/baures_bias.sch`, `layout/baures_bias.tcl` | Constant-gm reference with start-up, and the 0.6 VDD common-mode divider |
 | `baures_clamp` | `xschem/baures_clamp.sch` | Thick-oxide switch across the outputs until release |
 | `baures_network` | `xschem/baures_network.sch` | R1, R2 (10 kOhm) and Rq (5.2 kOhm) of both halves, res_high_po |
-| `baures_bank` | `xschem/baures_bank.sch` | 2.27 pF fixed plus 31 units of 41.8 fF and a 0.75 pF band capacitor, thick-oxide switches, thin-oxide keepers |
+| `baures_bank` | `xschem/baures_bank.sch` | 2.25 pF fixed plus 31 units of 41.8 fF and a 0.75 pF band capacitor, thick-oxide switches, thin-oxide keepers |
 | `baures_keep` | `xschem/baures_keep.sch` | Gated 0.6 VDD divider (KVCM) that holds the off plates of the banks |
 | `baures_boost` | `xschem/baures_boost.sch` | Charge pump on the gated clock, about 2 VDD |
 | `baures_shift` | `xschem/baures_shift.sch` | Thick-oxide level shifter to the boost rail |
@@ -192,7 +192,7 @@ The cells' bounding boxes, read from the GDS that `make layout` writes on this r
 | Cell | Width x height (um) | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|---|
 | `baures_core` | 114.4 x 283.8 | 32,464 | not read |
-| `baures_cmfb` | 74.2 x 212.5 | 15,764 | not read |
+| `baures_cmfb` | 79.2 x 249.6 | 19,774 | not read |
 | `baures_bias` | 68.4 x 97.0 | 6,637 | 351 |
 
 The benches simulate these extractions with parallel fingers merged into nf devices (`make extracted`, `scripts/merge_fingers.tcl`), which keeps every capacitor of the extraction and gives the same loaded gain as the unmerged netlist within 0.002 dB at tt.

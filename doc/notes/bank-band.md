@@ -29,3 +29,24 @@ The trim search over both bands (`signoff sim signoff/baures.toml tune`, the fiv
 | ff_hot_rc_high | low, 0 | 0.60 | 57.6 | 0.60 | 19.5 |
 
 The largest step is 1.89% (ff_hot_rc_high, code 0), so the best-code error can reach 0.95% where a corner falls midway between two codes. The spare at ff_hot_rc_high is 0.6% and holds the project row `tune_spare` (0.5%). A smaller fixed part would widen it, but it would also move every corner's best code and its error, so the split was left as built.
+
+## Second trim of the fixed part
+
+### Seen
+After the output tails' precharge (3c9f11f) the sign-off run gave a spare of 0.469% at ff_hot_rc_high, under the 0.5% of `tune_spare`: BAND low, code 0 fell from 10.057 to 10.047 MHz there, with no change of the CMFB's capacitance on the outputs in its extraction (37.1 and 33.4 fF before and after). The other corners moved by 0.0 to 0.4% of spare.
+
+### Cause
+The fixed part had been set to leave 0.5% at that end and no more, so a shift of 0.1% in the resonator's own f0, here from the amplifier's operating point, was enough to miss.
+
+### Fix
+The fixed part is 1% smaller, 33.36/33.36 (2.25 pF), which centres 10 MHz between the two extremes: the spare is 1.44% at ff_hot_rc_high and 1.78% at ss_cold_rc_low (`signoff sim signoff/baures.toml tune`, the five corners, extracted core, bias and CMFB, on the design of be3a2e9). The 5-bit span is 1.58 and the band capacitor 0.33 of the fixed part.
+
+| Corner | Best band, code | Error (%) | Range, BAND low (%) | Spare (%) | Band overlap (%) |
+|---|---|---|---|---|---|
+| tt | high, 1 | 0.45 | 55.0 | 28.8 | 17.7 |
+| ss_cold | low, 4 | 0.64 | 56.8 | 8.0 | 18.9 |
+| ff_hot_lv | high, 21 | 0.05 | 52.7 | 9.3 | 16.2 |
+| ss_cold_rc_low | high, 29 | 0.05 | 52.3 | 1.8 | 16.0 |
+| ff_hot_rc_high | low, 1 | 0.49 | 58.1 | 1.4 | 19.6 |
+
+The largest step is 1.90% (ff_hot_rc_high), as before.

@@ -48,3 +48,5 @@ NBIAS rises 12 to 14 ns after bias_en and turned on all the output tails (2.5 mA
 
 ## 4. Results
 The figures of this revision are those of `signoff run signoff/baures.toml` given in the datasheet (README, Section 4), on the schematic.
+
+The output tails' ramp was later given a precharge to their threshold, the ramp mirror and diode were lengthened to 2.5 um, and a quarter of the error tail was made to stand from bias_en; those attempts and their figures are in Section 4 of the note on the CMFB's DC loop gain.
