@@ -373,7 +373,7 @@ and 40 to 46 belong to later work and are not entered yet. The crossing ss, 85 C
        -8.9 mV at ss, -40 C, 1.71 V with the passives low.
      - high
      - That crossing is the locked corner ff_hot_lv, and the CMFB's DC loop gain is
-       raised to 48 dB or more (finding 37). The error at READY is 5.8 mV at
+       raised to 50 dB or more (finding 37). The error at READY is 4.8 mV at
        ff_hot_lv (BAND low, code 16).
      - ``wakeup``, ``wakeup_low`` and ``wakeup_high`` at ff_hot_lv (rows
        ``wake_cm``); ``cm_spread`` at ff_hot_lv.
@@ -385,7 +385,7 @@ and 40 to 46 belong to later work and are not entered yet. The crossing ss, 85 C
      - The replica leaves CMG at RELEASE through one switch, and stays a diode on its
        own sink. Both pair drains sit on pfet diodes whose outputs reach CMG (one
        through an nfet mirror), because a pair drain on CMG is in triode at CMG's low
-       level. The DC gain is 48.5 to 64.5 dB and the phase margin 54.8 deg or more.
+       level. The DC gain is 50.2 to 65.0 dB and the phase margin 53.5 deg or more.
        A precharge of NBIASO to the output tails' threshold moves their knee towards
        CMFB_EN, and a quarter of the error tail stands from bias_en. The error at READY
        holds at every corner and setting; at BAND low, code 0 the knee still comes

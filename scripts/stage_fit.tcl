@@ -3,7 +3,7 @@
 # stage_fit.tcl   stage gains, poles and feed-forward zeros from AC data
 # ------------------------------------------------------------------------------
 #
-# usage: tclsh scripts/stage_fit.tcl ?--band LOW HIGH? FILE
+# usage: tclsh scripts/stage_fit.tcl ?--band LOW HIGH? FILE ?FILE ...?
 # FILE holds rows of frequency and then Re and Im of twelve responses
 # (ngspice wrdata, one scale): the differential input, nodes 1, 2, 3 and the
 # output with the input driven (columns 0 to 4), the impedance of nodes 1, 2,
@@ -30,7 +30,8 @@
 #
 # Feed-forward path k bypasses the stages up to k+1, so its zero belongs on
 # pole k+1. Each of p2 to p4 is paired with one zero, in the pairing whose
-# worst error is least.
+# worst error is least. With several files, one for each bank setting, each
+# is fitted in turn and a last line gives the worst zero error of them all.
 
 source [file join [file dirname [info script]] sweep.tcl]
 
@@ -276,7 +277,7 @@ proc fit::amplifier {rows {band {}}} {
 
 proc fit::report {arguments} {
     variable pi
-    set usage "usage: stage_fit.tcl ?--band LOW HIGH? FILE"
+    set usage "usage: stage_fit.tcl ?--band LOW HIGH? FILE ?FILE ...?"
     set band {}
     if {[lindex $arguments 0] eq "--band"} {
         set band [lrange $arguments 1 2]
@@ -286,8 +287,19 @@ proc fit::report {arguments} {
             fail "the output band must be two rising frequencies in Hz: $band"
         }
     }
-    if {[llength $arguments] != 1} {fail $usage}
-    set result [amplifier [read_sweep [lindex $arguments 0]] $band]
+    if {[llength $arguments] < 1} {fail $usage}
+    set worst_all ""
+    foreach path $arguments {
+        set worst [report_one $path $band]
+        if {$worst_all eq "" || $worst > $worst_all} {set worst_all $worst}
+    }
+    if {[llength $arguments] > 1} {puts [format "zero_error_pct = %.4g" $worst_all]}
+}
+
+# fits one sweep, prints its figures and returns its worst zero error
+proc fit::report_one {path band} {
+    variable pi
+    set result [amplifier [read_sweep $path] $band]
 
     foreach key {a1 a2 a3 a4 f1 f2 f3} {puts [format "%s = %.4g" $key [dict get $result $key]]}
     set poles {}
@@ -327,6 +339,7 @@ proc fit::report {arguments} {
     foreach k {2 3 4} error $best {puts [format "zero_error_p%d_pct = %.4g" $k $error]}
     set worst [tcl::mathfunc::max {*}$best]
     puts [format "zero_error_pct = %.4g" $worst]
+    return $worst
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -104,4 +104,35 @@ test garbled-band {a band end that is no number fails} -body {
     refused [file join $cases stage_known.dat] --band 1e7 ten
 } -result 1
 
+# ------------------------------------------------------------------------------
+# several settings: the last line is the worst zero error of them all
+# ------------------------------------------------------------------------------
+
+proc last_error {args} {
+    set output [exec tclsh [file join $::root scripts stage_fit.tcl] {*}[lmap name $args {file join $::cases $name}] 2>@1]
+    set value ""
+    foreach line [split $output "\n"] {
+        regexp {^zero_error_pct = (\S+)$} $line -> value
+    }
+    return $value
+}
+
+test settings-worst-last {the detuned sweep's error is the last line, read after the cancelled one} -body {
+    set worst [last_error stage_cancelled.dat stage_detuned.dat]
+    list [expr {$worst > 1000}] [near $worst [dict get [fit stage_detuned.dat] zero_error_pct] 0.5]
+} -result {1 1}
+
+test settings-worst-first {the same worst when the detuned sweep comes first} -body {
+    set worst [last_error stage_detuned.dat stage_cancelled.dat]
+    list [expr {$worst > 1000}] [near $worst [dict get [fit stage_detuned.dat] zero_error_pct] 0.5]
+} -result {1 1}
+
+test settings-garbled {a garbled sweep among the settings fails} -body {
+    refused [file join $cases stage_garbled.dat] [file join $cases stage_cancelled.dat]
+} -result 1
+
+test settings-missing {a missing sweep among the settings fails} -body {
+    refused [file join $cases no_such.dat] [file join $cases stage_cancelled.dat]
+} -result 1
+
 cleanupTests

@@ -39,50 +39,50 @@ The blocks are listed in the following table. Leaf cells are xschem schematics, 
 | `baures_model` | `model/baures_model.sv` | Real-number model of the analog part (section 9) |
 | `baures_macro` | `model/baures_macro.sv` | The model with the sequencer, for the sequencer's testbench |
 
-The amplifier's main path has 6, 3, 1 and 3 units in its four stages, and its feed-forward paths have 1, 3 and 40 units. Node 1 is the slow node (4.0 MHz at tt), and each feed-forward zero sits on the pole of the node that its path drives: every inner node is a res_high_po load and a MIM capacitor, and every gain is a unit gm, tied to 1/R by the constant-gm bias, times a load. Feed-forward 3 drives the outputs through nfet cascodes, so the network sets the output's conductance, and the loop crosses unity near 1 GHz. Stage 4 and feed-forward 3 take their tail bias from NBIASO, which the CMFB precharges to their threshold from bias_en and ramps from cmfb_en while a replica of the output stage presets the load gates (CMG). At release the replica leaves CMG, whose impedance then gives the common-mode loop a DC gain of 48 dB or more. Both sides of the CMFB's error pair reach CMG through mirrors, because a pair drain on CMG would be in triode at its low level.
+The amplifier's main path has 6, 3, 1 and 3 units in its four stages, and its feed-forward paths have 1, 3 and 40 units. Node 1 is the slow node (4.0 MHz at tt), and each feed-forward zero sits on the pole of the node that its path drives: every inner node is a res_high_po load and a MIM capacitor, and every gain is a unit gm, tied to 1/R by the constant-gm bias, times a load. Feed-forward 3 drives the outputs through nfet cascodes, so the network sets the output's conductance, and the loop crosses unity near 1 GHz. Stage 4 and feed-forward 3 take their tail bias from NBIASO, which the CMFB precharges to their threshold from bias_en and ramps from cmfb_en while a replica of the output stage presets the load gates (CMG). At release the replica leaves CMG, whose impedance then gives the common-mode loop a DC gain of 50 dB or more. Both sides of the CMFB's error pair reach CMG through mirrors, because a pair drain on CMG would be in triode at its low level.
 
 Every node of the network sits at 0.6 VDD, where no thin-oxide switch turns on, so the bank switches and the clamp are nfet_g5v0d10v5 devices on the boost rail. The bank keepers are thin-oxide devices with their gates at VDD. They sit in weak inversion at KVCM, a divider of their own, which holds an off bit at the common mode at DC and lets it float at 10 MHz.
 
 ## 2. Results
 
-The table gives each row of the specification, and the project's own rows, with the figure of each corner. Every transistor figure comes from one run of `signoff run signoff/baures.toml` on this revision, in which the core, the bias and the CMFB are simulated as their extracted layouts (Magic, capacitance only, parallel fingers merged) and every other block as its schematic, with junction areas and estimated wire loads. These are marked "extracted" below. The core's own row comes from `signoff run signoff/core.toml` on the same extractions. Model figures come from the model bench of the same run, the sequencer's from Icarus, and the flow's from the sequencer routed by OpenROAD. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.71 V, resistors and capacitors high), ff_hot_lv (ff, 85 C, 1.71 V, low), ss_cold_rc_low (ss, -40 C, 1.71 V, low) and ff_hot_rc_high (ff, 85 C, 1.89 V, high). The last two hold the passives' extremes against the transistors. The core's own row (`signoff run signoff/core.toml`, the drawn core with its bias and CMFB on the resonator's load) is given in section 10.
+The table gives each row of the specification, and the project's own rows, with the figure of each corner. Every transistor figure comes from one run of `signoff run signoff/baures.toml` on revision 574cfc4 (the design of be3a2e9), from a clean clone through `.ci/run`, in which the core, the bias and the CMFB are simulated as their extracted layouts (Magic, capacitance only, parallel fingers merged) and every other block as its schematic, with junction areas and estimated wire loads. These are marked "extracted" below. The core's own row comes from `signoff run signoff/core.toml` on the same extractions. Model figures come from the model bench of the same run, the sequencer's from Icarus, and the flow's from the sequencer routed by OpenROAD. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.71 V, resistors and capacitors high), ff_hot_lv (ff, 85 C, 1.71 V, low), ss_cold_rc_low (ss, -40 C, 1.71 V, low) and ff_hot_rc_high (ff, 85 C, 1.89 V, high). The last two hold the passives' extremes against the transistors. The core's own row (`signoff run signoff/core.toml`, the drawn core with its bias and CMFB on the resonator's load) is given in section 10.
 
 | Row | Limit | tt | ss_cold | ff_hot_lv | ss_cold_rc_low | ff_hot_rc_high | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Loaded amplifier gain at 10 MHz | >= 30 dB | 34.7 | 33.2 | 34.4 | 35.0 | 34.4 | extracted | `loaded_ac` |
-| Loop phase margin, three settings | >= 45 deg | 69.1 | 66.9 | 56.9 | 54.2 | 80.2 | extracted | `loop` |
+| Loaded amplifier gain at 10 MHz | >= 30 dB | 34.4 | 32.6 | 34.3 | 34.4 | 34.2 | extracted | `loaded_ac` |
+| Loop phase margin, three settings | >= 45 deg | 62.6 | 58.7 | 55.0 | 49.4 | 80.4 | extracted | `loop` |
 | Loop gain margin, three settings | >= 6 dB | 19.4 | 18.9 | 19.7 | 19.1 | 19.5 | extracted | `loop` |
-| CMFB loop phase margin | >= 45 deg | 61.6 | 65.2 | 57.6 | 54.8 | 68.1 | extracted | `cmfb_loop` |
-| Centre-frequency error at the best band and code | <= 1 % | 0.19 | 0.11 | 0.48 | 0.26 | 0.57 | extracted | `tune` |
-| Tuning range, BAND low | >= 50 % | 54.5 | 56.4 | 52.2 | 51.9 | 57.6 | extracted | `tune` |
-| Centre-frequency sigma/mean, BAND low, code 16, 30 samples | <= 0.01 | 0.0038 | | | | | extracted | `f0_spread` |
-| Output common-mode error at READY, three settings (open) | <= 10 mV | 7.1 | 61.1 | 5.8 | 11.2 | 3.8 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
+| CMFB loop phase margin | >= 45 deg | 60.1 | 64.0 | 56.6 | 53.5 | 66.9 | extracted | `cmfb_loop` |
+| Centre-frequency error at the best band and code | <= 1 % | 0.45 | 0.64 | 0.05 | 0.05 | 0.49 | extracted | `tune` |
+| Tuning range, BAND low | >= 50 % | 55.0 | 56.8 | 52.7 | 52.3 | 58.1 | extracted | `tune` |
+| Centre-frequency sigma/mean, BAND low, code 16, 30 samples | <= 0.01 | 0.0030 |  |  |  |  | extracted | `f0_spread` |
+| Output common-mode error at READY, three settings | <= 10 mV | 5.2 | 8.0 | 4.9 | 7.4 | 1.0 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
 | READY after PD falls, three settings | <= 500 ns | 450.4 | 450.7 | 450.4 | 450.7 | 450.3 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
-| Whole circuit, gain at 10 MHz in transient, three settings | >= 30 dB | 34.3 | 32.6 | 34.2 | 34.6 | 33.8 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
-| Active supply current | <= 8 mA | 6.44 |  |  |  |  | extracted | `wakeup` |
+| Whole circuit, gain at 10 MHz in transient, three settings | >= 30 dB | 34.0 | 31.9 | 34.1 | 34.0 | 33.6 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
+| Active supply current | <= 8 mA | 6.07 |  |  |  |  | extracted | `wakeup` |
 | Power-down supply current | <= 5 uA |  |  |  |  | 0.64 | extracted | `powerdown` |
-| Bias settling, judged on a tail copy | <= 500 ns | 276 | 386 | 252 | 347 | 252 | extracted | `bias_start` |
-| Model against transistors, loaded gain at 10 MHz | <= 1 dB | 0.11 | 0.04 | 0.17 | 0.12 | 0.11 | model and extracted | `model` |
+| Bias settling, judged on a tail copy | <= 500 ns | 122 | 127 | 120 | 252 | 122 | extracted | `bias_start` |
+| Model against transistors, loaded gain at 10 MHz | <= 1 dB | 0.10 | 0.02 | 0.16 | 0.09 | 0.09 | model and extracted | `model` |
 | Sequencer bench failures, unknown outputs (RTL and mapped netlist, alone and around the model) | 0, 0 | 0, 0 | | | | | Icarus | `seq_bench` |
 | Sequencer routed, violations | 0 | 0 | | | | | OpenROAD, routed | `seq_flow` |
 | Sequencer worst setup slack, slow and fast, 5% derate | >= 0 ns | 17.24 | | | | | OpenROAD, routed | `seq_flow` |
 | Sequencer worst hold slack, slow and fast, 5% derate | >= 0 ns | 0.22 | | | | | OpenROAD, routed | `seq_flow` |
 | Loop encirclements of -1 (project row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | `loop` |
-| CMFB DC loop gain (project row) | >= 30 dB | 61.8 | 63.5 | 48.5 | 55.1 | 64.5 | extracted | `cmfb_loop` |
-| Spare of 10 MHz inside both bands (project row) | >= 0.5 % | 29.12 | 7.40 | 9.74 | 2.08 | 0.57 | extracted | `tune` |
+| CMFB DC loop gain (project row) | >= 30 dB | 62.8 | 64.9 | 50.2 | 57.5 | 65.0 | extracted | `cmfb_loop` |
+| Spare of 10 MHz inside both bands (project row) | >= 0.5 % | 28.83 | 8.03 | 9.31 | 1.78 | 1.44 | extracted | `tune` |
 | Lowest boost rail after READY, three settings (project row) | >= 3.2 V | 3.52 | 3.35 | 3.33 | 3.34 | 3.70 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
-| Worst feed-forward zero error, three settings (project row) | <= 20 % | 6.7 | 16.7 | 14.5 | 16.4 | 7.6 | extracted | `stages` |
-| Output common-mode excursion, bias_en to READY, three settings (project row, open) | <= 100 mV | 172.4 | 194.4 | 202.7 | 223.1 | 166.3 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
-| Settled output common-mode error, BAND low, code 16, worst of 30 samples (project row) | <= 10 mV | 5.2 |  | 6.4 | 7.8 |  | extracted | `cm_spread` |
-| Model's own loaded gain at 10 MHz, BAND low, code 16 (project row) | >= 30 dB | 34.6 | 33.2 | 34.2 | 34.8 | 34.3 | model | `model` |
-| Noise at 10 MHz (stretch, .noise estimate) | <= 6 nV/rtHz | 5.77 | 5.56 | 5.63 | 4.91 | 6.74 | extracted | `noise` |
+| Worst feed-forward zero error, three settings (project row) | <= 20 % | 5.2 | 15.6 | 13.0 | 17.8 | 7.4 | extracted | `stages` |
+| Output common-mode excursion, bias_en to READY, three settings (project row, open at BAND low, code 0) | <= 100 mV | 115.4 | 155.7 | 62.5 | 103.3 | 98.3 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
+| Settled output common-mode error, BAND low, code 16, worst of 30 samples (project row) | <= 10 mV | 4.4 |  | 6.0 | 7.0 |  | extracted | `cm_spread` |
+| Model's own loaded gain at 10 MHz, BAND low, code 16 (project row) | >= 30 dB | 34.3 | 32.5 | 34.1 | 34.3 | 34.1 | model | `model` |
+| Noise at 10 MHz (stretch, .noise estimate) | <= 6 nV/rtHz | 5.77 | 5.55 | 5.62 | 4.89 | 6.73 | extracted | `noise` |
 | Input offset sigma, 30 samples (stretch) | <= 3 mV | 1.11 | | | | | extracted | `offset` |
 
-The run ended with SIGNOFF OPEN: the rows marked open above miss their limits and stand in `signoff/pending` (section 11). The noise stretch row is missed at ff_hot_rc_high (6.74 nV/rtHz), which gates nothing. The sequencer's rows are judged once, because logic simulation has no transistor corner and the flow times its own slow and fast corners, so their figures stand in the tt column.
+The run's spec group ended open, with 37 of 38 items met: the one row marked open above misses its limit and stands in `signoff/pending` (section 11). That run read the zero-error row at BAND high, code 31 alone, because the stage fit printed one figure for each setting and the last was taken; the fit now prints the worst of the three settings last, and the row's figures above are that worst, from the same sweeps. The noise stretch row is missed at ff_hot_rc_high (6.73 nV/rtHz), which gates nothing. The sequencer's rows are judged once, because logic simulation has no transistor corner and the flow times its own slow and fast corners, so their figures stand in the tt column.
 
 Where a row lists several settings, each corner's figure is the worst of them. The three settings are (BAND low, code 0), (BAND low, code 16) and (BAND high, code 31). The project adds rows of its own to the specification's. A loop with a right-half-plane pair can keep every unity crossing far from it, so the loop bench also counts the encirclements of -1. The bank switches were sized for a boost rail of 1.9 VDD at the slow corner, so the whole circuit's boost rail is held above 3.2 V. The zero-error row holds each feed-forward zero to the pole that it should cancel, with the output on the real network at the code. The DAC and the next resonator see the output common mode from bias_en on, so it is to stay within 100 mV of VCM through the wake-up, and its settled value is held within 10 mV of 0.6 VDD in every mismatch sample at tt, ss_cold_rc_low and ff_hot_lv. The static error and the mismatch share that budget, so the CMFB's DC loop gain is held to 30 dB. The spare row holds 10 MHz at least 0.5% inside the span of both bands. The model's own loaded gain is held to the specification's 30 dB, because the agreement row alone cannot see a slip in a block that the model is built from. signoff prints the offset row as met on the schematic, although its deck runs the same extracted netlists as the others.
 
-Every row of the specification is built. The CMFB that reaches 30 dB of DC loop gain removes its replica preset from the load gates at release, and the output common mode then settles too slowly at -40 C and leaves VCM by more than 100 mV during the wake-up. The common-mode error at READY (a row of the specification) is therefore missed at ss_cold and ss_cold_rc_low, and the excursion at every corner. Both stand in `signoff/pending` with the attempts made (note on the CMFB's DC loop gain), beside the tail headroom and the excursion at the crossings outside CI, and the parts of the full-scale and model work that are not built yet.
+Every row of the specification is built, and every row is met at the five corners except the project's excursion row at BAND low, code 0. There the output tails pass their threshold after release at tt, ss_cold and ss_cold_rc_low, and the loop alone slews the load gates through it: the output common mode leaves VCM by up to 155.7 mV, against 100 mV. It stands in `signoff/pending` with twelve recorded attempts (note on the CMFB's DC loop gain). At BAND high, code 31 the excursion is met with 1.7 mV to spare at ff_hot_rc_high, short of the 15 mV that the wake-up is meant to keep. The tail headroom at the crossings outside CI and the parts of the full-scale and model work that are not built yet also stand in `signoff/pending`.
 
 ## 3. Ports
 
@@ -117,7 +117,7 @@ The sequencer's events are counted in rising edges of CLK after PD falls, as giv
 | release | 12 | 300 ns |
 | READY | 18 | 450 ns |
 
-The figure below shows the whole circuit waking from power-down at tt, BAND low and code 16 (`make plots`, from `signoff sim signoff/baures.toml wakeup --corner tt`, extracted), with the sequencer's enables, the output common mode against 0.6 VDD and the differential output. READY rises 450.4 ns after PD falls, when the output common mode is 7.1 mV from its target. Its largest excursion before READY is 147.8 mV, just after release, against the 100 mV of the project's row (open, section 2). The 10 MHz tone that starts at 700 ns gives a gain of 34.6 dB from node B to the output.
+The figure below shows the whole circuit waking from power-down at tt, BAND low and code 16 (`make plots` on revision 2931307, from `signoff sim signoff/baures.toml wakeup --corner tt`, extracted), with the sequencer's enables, the output common mode against 0.6 VDD and the differential output. READY rises 450.4 ns after PD falls, when the output common mode is 5.2 mV from its target. Its largest excursion from bias_en to READY is 73.6 mV; the outputs ring after bias_en as the core starts, and again as the output tails pass their threshold just before release. The 10 MHz tone that starts at 700 ns gives a gain of 34.2 dB from node B to the output.
 
 ![Wake-up of the whole circuit at tt](doc/baures_wakeup.png)
 
@@ -139,12 +139,12 @@ The following figures are characterised but hold no row, or only a stretch row. 
 
 | Figure | tt | ss_cold | ff_hot_lv | ss_cold_rc_low | ff_hot_rc_high | Bench |
 |---|---|---|---|---|---|---|
-| Input-referred noise at 10 MHz, .noise estimate (nV/rtHz) | 5.77 | 5.56 | 5.63 | 4.91 | 6.74 | `noise` |
+| Input-referred noise at 10 MHz, .noise estimate (nV/rtHz) | 5.77 | 5.55 | 5.62 | 4.89 | 6.73 | `noise` |
 | Input offset sigma before trim, 30 samples (mV) | 1.11 | | | | | `offset` |
-| Feed-forward zero error, BAND low, code 0 (%) | 6.7 | 16.7 | 14.5 | 10.4 | 7.6 | `stages` |
-| Feed-forward zero error, BAND low, code 16 (%) | 4.7 | 15.7 | 10.8 | 10.5 | 7.6 | `stages` |
-| Feed-forward zero error, BAND high, code 31 (%) | 4.9 | 13.8 | 11.0 | 16.4 | 7.4 | `stages` |
-| Active supply current, BAND low, code 16 (mA) | 6.44 | 4.21 | 8.48 | 6.00 | 6.54 | `wakeup` |
+| Feed-forward zero error, BAND low, code 0 (%) | 5.2 | 15.6 | 13.0 | 10.3 | 7.4 | `stages` |
+| Feed-forward zero error, BAND low, code 16 (%) | 4.8 | 14.6 | 10.7 | 12.0 | 7.4 | `stages` |
+| Feed-forward zero error, BAND high, code 31 (%) | 4.9 | 13.0 | 10.9 | 17.8 | 7.2 | `stages` |
+| Active supply current, BAND low, code 16 (mA) | 6.07 | 3.85 | 8.17 | 5.56 | 6.25 | `wakeup` |
 | Power-down supply current, CLK running (uA) | | | | | 0.64 | `powerdown` |
 
 The input noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. It misses the stretch row at ff_hot_rc_high. The active current has its row at tt alone. It rises to 8.48 mA at ff_hot_lv, where every tail follows the constant-gm bias. The output zero moves with 1/RC while the output pole is set by the tuned network and the band, so it misses by up to 16.7% at ss_cold (note on feed-forward zero cancellation). xc1 is centred between ss_cold at BAND low, code 0 and ss_cold_rc_low at BAND high, code 31.
