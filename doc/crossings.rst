@@ -116,37 +116,42 @@ kept outputs without simulating.
 4.1 Misses
 ----------
 
-Every testbench of the last ``make crossings`` completed at every crossing, and no
-block stopped working. The run took 48 minutes, two simulations at a time, of which
-the three wake-up testbenches took 37. Signoff judged the following locked rows met:
-the loaded gain (33.8 dB or more), the loop phase margin (55.6 deg or more) and gain
-margin (18.8 dB or more), the common-mode loop margin (95.3 deg or more), the
-centre-frequency error at the best band and code (0.80 % or less), the tuning range
-(51.9 % or more), the bias settling (132 ns or less) and, in ``wakeup``, the
-common-mode error at READY (8.6 mV or less), the wake-up time (451 ns or less) and
-the loaded gain in transient (33.5 dB or more). The loop has no encirclement of -1
-at any setting, and the worst feed-forward zero error of the stage fit is 17.2 %
+Every testbench of the last ``make crossings`` (on be3a2e9, the precharge of the
+output tails and the bank's fixed part at 2.25 pF) completed at every crossing, and no
+block stopped working. The run took 60 minutes, two simulations at a time, beside a
+sign-off run that shared the machine. The stage fit was then run again with the fit
+that reads all three settings, and the tables were written with
+``crossings.tcl crossings --saved``. Signoff judged the following locked rows met:
+the loaded gain (33.5 dB or more), the loop phase margin (52.5 deg or more) and gain
+margin (18.9 dB or more), the common-mode loop margin (56.3 deg or more), the
+centre-frequency error at the best band and code (0.50 % or less), the tuning range
+(52.4 % or more), the bias settling (132 ns or less) and, in ``wakeup``, the
+common-mode error at READY (7.9 mV or less), the wake-up time (451 ns or less) and
+the loaded gain in transient (33.3 dB or more). The loop has no encirclement of -1
+at any setting, and the worst feed-forward zero error of the stage fit is 19.5 %
 (``ss_85_1v71_low``), against the project's 20 %.
 
 ``signoff sim`` also judges the rows that the specification sets at the typical
-corner alone. It reports ``idd_active`` as missed, with 9.19 mA at ``ff_85_1v89_low``
-and 8.08 mA at ``ss_85_1v71_low`` against 8 mA. That row does not apply at a
+corner alone. It reports ``idd_active`` as missed, with 9.11 mA at ``ff_85_1v89_low``
+and 8.14 mA at ``ss_85_1v71_low`` against 8 mA. That row does not apply at a
 crossing, so this is no miss of the specification.
 
-Two figures miss at ``ss_85_1v71_low``, and both are the project's own.
+Two figures of the project's own miss.
 
-The tails are short. In the loaded resonator, stage 1's tail is in triode
-(-15.4 mV), and stages 2 and 3 keep 39.6 mV and 46.9 mV. At ff_hot_lv stage 1 keeps
-18.8 mV. With its ideal 100 uA bias, ``amp_ac`` keeps 44.7 mV in stage 1 at
-``ss_85_1v71_low`` and 77.4 mV at ff_hot_lv. This confirms that the slow process
-at 85 C is the tighter of the two headroom cases (Baures design review, finding 40).
+The tails are short at ``ss_85_1v71_low``. In the loaded resonator, stage 1's tail
+is in triode (-10.2 mV), and stages 2 and 3 keep 35.1 mV and 47.1 mV. At ff_hot_lv
+stage 1 keeps 31.1 mV. With its ideal 100 uA bias, ``amp_ac`` keeps 45.5 mV in stage
+1 at ``ss_85_1v71_low`` and 81.4 mV at ff_hot_lv. The slow process at 85 C stays the
+tighter of the two headroom cases (Baures design review, finding 40).
 
-The output common-mode excursion from bias_en to READY is 148.9 mV at BAND low,
-code 0, 132.5 mV at BAND high, code 31 and 142.6 mV at BAND low, code 16, against
-the project's 100 mV, although the settled error at READY is met. This configuration
-does not include the project's rows, so the tables give these figures without a
-verdict. At the other two crossings the excursion is 92.7 mV or less, with its
-largest value at ``ff_85_1v89_low`` and BAND high, code 31.
+The output common-mode excursion from bias_en to READY is 213.0 mV at BAND low,
+code 0 and 117.5 mV at BAND low, code 16 at ``ss_m40_1v89_high``, against the
+project's 100 mV, although the settled error at READY is met. As at ss_cold, the
+output tails pass their threshold after release there. This configuration does not
+include the project's rows, so the tables give these figures without a verdict. At
+the other two crossings the excursion is 82.3 mV or less (``ff_85_1v89_low``, BAND
+high, code 31); at ``ss_85_1v71_low`` it was 148.9 mV before the precharge and is
+75.2 mV or less now.
 
 The least tail headroom of each stage in the loaded resonator is given in the
 following table, in millivolts.
@@ -154,10 +159,10 @@ following table, in millivolts.
 =====  ==================  ==================  ====================  ===========
 Stage  ``ff_85_1v89_low``  ``ss_85_1v71_low``  ``ss_m40_1v89_high``  ff_hot_lv
 =====  ==================  ==================  ====================  ===========
-1      107.7               -15.4               190.0                 18.8
-2      146.2               39.6                452.3                 70.4
-3      178.1               46.9                463.6                 88.4
-4      180.1               65.2                471.3                 99.0
+1      110.7               -10.2               183.6                 31.1
+2      145.5               35.1                452.9                 64.1
+3      178.0               47.1                463.7                 88.1
+4      190.2               71.7                484.9                 104.9
 =====  ==================  ==================  ====================  ===========
 
 With its supply held at the level before the pump

@@ -216,7 +216,7 @@ The measurements that the project writes have their own tests in `tests/`, on in
 | `bias_resistor_long` | the constant-gm resistor of the bias drawn twice as long, in the schematic and the layout | `model_gain`, the model's own loaded gain |
 | `core_gate_crossed` | one stage-1 unit drawn with its gates crossed | LVS of `signoff/core.toml` |
 
-Two runs are kept outside CI, because they take longer than a CI run allows. `make crossings` runs three crossings that the five locked corners leave out (ff, 85 C, 1.89 V and ss, 85 C, 1.71 V with the passives low, and ss, -40 C, 1.89 V with them high). At each it runs every block's shortest bench, the trim search, the loop and the stage fit at their three settings, the common-mode loop and the whole-circuit wake-up, and writes `doc/crossings_table.rst`. The benches that print each stage's tail headroom also run at ff_hot_lv, because every tail must keep 50 mV there and at ss, 85 C, 1.71 V. `make tune_parasitic` runs the trim search with 50 fF added on nodes A and B at tt, ss_cold_rc_low and ff_hot_rc_high, and writes `doc/tune_parasitic_table.rst`. `doc/crossings.rst` describes both. The crossing table now in `doc/` was written by `make crossings` on the revision that added the band bit, before xc1 was re-centred and the CMFB redrawn. A run on this revision was started and stopped unfinished, so the table is not yet that of this revision. `make model_sweep` runs the model over the 32 codes of both bands at the five sign-off corners and writes `doc/model_sweep_table.rst`.
+Two runs are kept outside CI, because they take longer than a CI run allows. `make crossings` runs three crossings that the five locked corners leave out (ff, 85 C, 1.89 V and ss, 85 C, 1.71 V with the passives low, and ss, -40 C, 1.89 V with them high). At each it runs every block's shortest bench, the trim search, the loop and the stage fit at their three settings, the common-mode loop and the whole-circuit wake-up, and writes `doc/crossings_table.rst`. The benches that print each stage's tail headroom also run at ff_hot_lv, because every tail must keep 50 mV there and at ss, 85 C, 1.71 V. `make tune_parasitic` runs the trim search with 50 fF added on nodes A and B at tt, ss_cold_rc_low and ff_hot_rc_high, and writes `doc/tune_parasitic_table.rst`. `doc/crossings.rst` describes both. The crossing table now in `doc/` was written by `make crossings` on be3a2e9, the design of this revision, with the stage fit run again to read all three settings (`crossings.tcl crossings --saved`). `make model_sweep` runs the model over the 32 codes of both bands at the five sign-off corners and writes `doc/model_sweep_table.rst`.
 
 ## 12. Build and run
 

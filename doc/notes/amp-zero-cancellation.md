@@ -17,7 +17,7 @@ The bench `stages` runs the amplifier open loop on the real network and banks at
 | p4, its zero (MHz) | 19.0, 19.0 | 17.6, 15.1 | 21.5, 23.5 |
 | Worst zero error, codes 0, 16, 31 (%) | 3.0 | 15.3 | 12.7 |
 
-These are the figures of `signoff run signoff/baures.toml` on this revision. At the crossings run outside CI the worst error is 19.2%, at ff, 85 C, 1.89 V with the passives high (`make crossings`).
+These are the figures of `signoff run signoff/baures.toml` on the revision of this fix, before the band bit and at the three corners of that time; the present figures are in the datasheet (README, Section 7). At the crossings run outside CI the worst error is 19.5%, at ss, 85 C, 1.71 V with the passives low (`make crossings` on be3a2e9).
 
 The inner zeros hold within 2% at every corner. The output pole does not follow 1/RC, because the network's admittance at 10 MHz is set by the resonator, which the bank tunes, while the zero follows node 1. The zero was therefore centred between ss_cold and ff_hot. The pfet loads' conductance grows with the unit current from ss_cold to ff_hot and moves the output pole the same way as the zero, which helps.
 
