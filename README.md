@@ -45,7 +45,7 @@ Every node of the network sits at 0.6 VDD, where no thin-oxide switch turns on, 
 
 ## 2. Results
 
-The table gives each row of the specification, and the project's own rows, with the figure of each corner. Every transistor figure comes from one run of `signoff run signoff/baures.toml` on revision 574cfc4 (the design of be3a2e9), from a clean clone through `.ci/run`, in which the core, the bias and the CMFB are simulated as their extracted layouts (Magic, capacitance only, parallel fingers merged) and every other block as its schematic, with junction areas and estimated wire loads. These are marked "extracted" below. The core's own row comes from `signoff run signoff/core.toml` on the same extractions. Model figures come from the model bench of the same run, the sequencer's from Icarus, and the flow's from the sequencer routed by OpenROAD. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.71 V, resistors and capacitors high), ff_hot_lv (ff, 85 C, 1.71 V, low), ss_cold_rc_low (ss, -40 C, 1.71 V, low) and ff_hot_rc_high (ff, 85 C, 1.89 V, high). The last two hold the passives' extremes against the transistors. The core's own row (`signoff run signoff/core.toml`, the drawn core with its bias and CMFB on the resonator's load) is given in section 10.
+The table gives each row of the specification, and the project's own rows, with the figure of each corner. Every transistor figure comes from the spec group of one run of `signoff run signoff/baures.toml` on revision 574cfc4 (the design of be3a2e9), from a clean clone through `.ci/run`; that run was stopped in its fault group, after the spec group had finished, to correct the zero-error row (below), in which the core, the bias and the CMFB are simulated as their extracted layouts (Magic, capacitance only, parallel fingers merged) and every other block as its schematic, with junction areas and estimated wire loads. These are marked "extracted" below. The core's own row comes from `signoff run signoff/core.toml` on the same extractions. Model figures come from the model bench of the same run, the sequencer's from Icarus, and the flow's from the sequencer routed by OpenROAD. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.71 V, resistors and capacitors high), ff_hot_lv (ff, 85 C, 1.71 V, low), ss_cold_rc_low (ss, -40 C, 1.71 V, low) and ff_hot_rc_high (ff, 85 C, 1.89 V, high). The last two hold the passives' extremes against the transistors. The core's own row (`signoff run signoff/core.toml`, the drawn core with its bias and CMFB on the resonator's load) is given in section 10.
 
 | Row | Limit | tt | ss_cold | ff_hot_lv | ss_cold_rc_low | ff_hot_rc_high | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
