@@ -3,8 +3,8 @@ Baures bias start-up
 * bias_start.sp   bias settling after a supply ramp and after a re-enable
 * ------------------------------------------------------------------------------
 
-* VDD ramps in 500 ns with PD high, PD falls at 800 ns, rises again at 1.8 us
-* and falls at 2.3 us. Settling is judged on the drain current of a tail copy
+* VDD ramps in 500 ns with PD high, PD falls at 802 ns, rises again at 1.8 us
+* and falls at 2.302 us, each fall 2 ns after a clock edge. Settling is judged on the drain current of a tail copy
 * on NBIAS, not on NBIAS itself, because the gate voltage reaches its band
 * well before the current does.
 .param code=16
@@ -14,7 +14,7 @@ Baures bias start-up
 .include lib/macro_bench.sp
 
 vdd       vdd    0      pwl(0 0 500n {vdd})
-vpd       pds    0      pwl(0 0 500n {vdd} 800n {vdd} 801n 0 1800n 0 1801n {vdd} 2300n {vdd} 2301n 0)
+vpd       pds    0      pwl(0 0 500n {vdd} 802n {vdd} 803n 0 1800n 0 1801n {vdd} 2302n {vdd} 2303n 0)
 vsp       sp     vref   0
 vsn       sn     vref   0
 
@@ -30,7 +30,8 @@ xtail     dtail  xdut.xana.nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4
 
 .control
 set num_threads=1
-tran 0.2n 3.3u
+* The step is held under 1 ns, the clock's edge time.
+tran 0.2n 3.3u 0 1n
 
 let tail = -i(vtail)
 meas tran t_first when v(xdut.bias_en) = v(half) rise=1

@@ -5,11 +5,12 @@
 #
 # usage: tclsh scripts/model.tcl      run under the sign-off tool
 #
-# At one corner the script simulates the amplifier alone, the network's
-# resistors, the bank at every code of both bands, the load resistors and the
-# clamp, writes the model's parameters to baures_model.par in $SIGNOFF_DIR,
-# runs the model with a 10 MHz tone and with a pulse at BAND low, code 16, and
-# runs the transistor loaded gain of benches/loaded_ac.sp.
+# At one corner the script simulates the amplifier alone, the boost replica's
+# level, the network's resistors, the bank at every code of both bands, the
+# load resistors and the clamp, writes the model's parameters to
+# baures_model.par in $SIGNOFF_DIR, runs the model with a 10 MHz tone and with
+# a pulse at BAND low, code 16, and runs the transistor loaded gain of
+# benches/loaded_ac.sp.
 #
 # The amplifier is simulated alone, with nothing on its outputs but its own
 # CMFB and clamp, because the model adds the network itself: a fit on the
@@ -148,27 +149,43 @@ proc model::setting {band code} {
     return "band_${band}_code_$code"
 }
 
-# Passives at 10 MHz: the bank at every code of both bands with its switch
-# gates on the level that the boost replica holds at BAND low, code 16, the
-# network's resistors, a load resistor and the clamp, on.
-proc model::passive_deck {header netlist root} {
-    variable codes
-    variable bands
-    set lines [title_and_includes "Baures model, passives" $header $netlist]
+# Level that the boost replica holds at BAND low, code 16, in a run of its
+# own, so that its transient does not carry the passive run's 128 banks.
+proc model::boost_deck {header netlist root} {
+    set lines [title_and_includes "Baures model, boost level" $header $netlist]
     lappend lines \
         ".param code=16" \
         ".param band=0" \
         ".include $root/benches/lib/boost_replica.sp" \
         "vdd       vdd    0      {vdd}" \
-        "vcm       vcm    0      {0.6*vdd}" \
-        "vhi       hi     0      {2*vdd}" \
-        "vkg       kg     0      {vdd}" \
         "vc0       code0  0      0" \
         "vc1       code1  0      0" \
         "vc2       code2  0      0" \
         "vc3       code3  0      0" \
         "vc4       code4  0      {vdd}" \
         "vband     band   0      0" \
+        ".save v(rboost)" \
+        ".control" \
+        "set num_threads=1" \
+        "tran 0.2n 600n" \
+        "meas tran vboost_v min v(rboost) from=450n to=600n" \
+        "echo \"vboost = \$&vboost_v\"" \
+        ".endc" \
+        ".end"
+    return [join $lines "\n"]
+}
+
+# Passives at 10 MHz: the bank at every code of both bands with its switch
+# gates on the boost level VBOOST, the network's resistors, a load resistor
+# and the clamp, on.
+proc model::passive_deck {header netlist vboost} {
+    variable codes
+    variable bands
+    set lines [title_and_includes "Baures model, passives" $header $netlist]
+    lappend lines \
+        "vcm       vcm    0      {0.6*vdd}" \
+        "vhi       hi     0      $vboost" \
+        "vkg       kg     0      {vdd}" \
         "" \
         "* bank: COMMON driven with NODE sensed, then NODE driven with COMMON sensed"
     for {set band 0} {$band < $bands} {incr band} {
@@ -207,7 +224,7 @@ proc model::passive_deck {header netlist root} {
         "vks ks vcm 0" \
         "xclamp kd ks hi 0 baures_clamp" \
         "" \
-        ".save v(rboost) i(vs1) i(vs2) i(vsq) i(vsl) i(vks)"
+        ".save i(vs1) i(vs2) i(vsq) i(vsl) i(vks)"
     for {set band 0} {$band < $bands} {incr band} {
         set saves {}
         for {set code 0} {$code < $codes} {incr code} {
@@ -219,13 +236,6 @@ proc model::passive_deck {header netlist root} {
     lappend lines \
         ".control" \
         "set num_threads=1" \
-        "" \
-        "* boost rail from the replica" \
-        "tran 0.2n 600n" \
-        "meas tran vboost_v min v(rboost) from=450n to=600n" \
-        "alter vhi dc = \$&vboost_v" \
-        "echo \"vboost = \$&vboost_v\"" \
-        "" \
         "ac lin 1 10e6 10e6" \
         "let w = 2 * pi * 10e6"
     for {set band 0} {$band < $bands} {incr band} {
@@ -594,10 +604,13 @@ proc model::simulate {} {
     set text [ngspice [file join $folder model_amplifier.sp] [file join $folder model_amplifier.log]]
     set parameters [dict merge [figures $text {in_cond in_cap}] [amplifier_parameters $sweep]]
 
-    # passives
-    write_file [file join $folder model_passives.sp] [passive_deck $header $netlist $root]
+    # boost level, then the passives with their gates on it
+    write_file [file join $folder model_boost.sp] [boost_deck $header $netlist $root]
+    set text [ngspice [file join $folder model_boost.sp] [file join $folder model_boost.log]]
+    set boost [figures $text vboost]
+    write_file [file join $folder model_passives.sp] [passive_deck $header $netlist [dict get $boost vboost]]
     set text [ngspice [file join $folder model_passives.sp] [file join $folder model_passives.log]]
-    set passives [dict merge [bank_figures $text] [figures $text {r1 r2 rq r_load clamp_res vboost}]]
+    set passives [dict merge $boost [bank_figures $text] [figures $text {r1 r2 rq r_load clamp_res}]]
     dict set passives r_dac [dict get $passives r_load]
     set parameters [dict merge $parameters $passives \
         [wire_loads [file join $root spice baures_resonator.spice]]]

@@ -276,7 +276,6 @@ proc fit::amplifier {rows {band {}}} {
 }
 
 proc fit::report {arguments} {
-    variable pi
     set usage "usage: stage_fit.tcl ?--band LOW HIGH? FILE ?FILE ...?"
     set band {}
     if {[lindex $arguments 0] eq "--band"} {

@@ -237,13 +237,20 @@ test deck-amplifier {the input is driven from both sides} -body {
     list [lsearch -inline -glob $lines "vsp *"] [lsearch -inline -glob $lines "vsn *"]
 } -result {{vsp       ainp   vref   dc 0 ac 0.5} {vsn       ainn   vref   dc 0 ac -0.5}}
 
-test deck-passives {every setting has its two banks, and the band pin is driven low} -body {
-    set lines [split [model::passive_deck header.spice cells.spice $root] "\n"]
+test deck-passives {every setting has its two banks, gates on the boost level given} -body {
+    set lines [split [model::passive_deck header.spice cells.spice 3.61] "\n"]
     list [llength [lsearch -all -glob $lines "xcs*"]] [llength [lsearch -all -glob $lines "xns*"]] \
          [lsearch -inline -glob $lines "xcsb0c16 *"] [lsearch -inline -glob $lines "xnsb1c3 *"] \
-         [lsearch -inline -glob $lines "vband *"] [expr {".param band=0" in $lines}] \
+         [lsearch -inline -glob $lines "vhi *"] [llength [lsearch -all -glob $lines "tran *"]] \
          [llength [lsearch -all -glob $lines "echo \"bank_series_band_*"]]
-} -result {64 64 {xcsb0c16 acb0c16 bcb0c16 vcm 0 0 0 0 0 hi kg kg kg kg 0 0 kg baures_bank} {xnsb1c3 cnb1c3 nnb1c3 vcm 0 hi hi 0 0 0 0 0 kg kg kg hi 0 baures_bank} {vband     band   0      0} 1 64}
+} -result {64 64 {xcsb0c16 acb0c16 bcb0c16 vcm 0 0 0 0 0 hi kg kg kg kg 0 0 kg baures_bank} {xnsb1c3 cnb1c3 nnb1c3 vcm 0 hi hi 0 0 0 0 0 kg kg kg hi 0 baures_bank} {vhi       hi     0      3.61} 0 64}
+
+test deck-boost {the replica runs at BAND low, code 16, and prints its level} -body {
+    set lines [split [model::boost_deck header.spice cells.spice $root] "\n"]
+    list [lsearch -inline -glob $lines "vband *"] [lsearch -inline -glob $lines "vc4 *"] \
+         [expr {".param band=0" in $lines}] [expr {".param code=16" in $lines}] \
+         [llength [lsearch -all -glob $lines "echo \"vboost = *"]]
+} -result {{vband     band   0      0} {vc4       code4  0      {vdd}} 1 1 1}
 
 test deck-loaded-band {the transistor bench gives the band pin, low} -body {
     set lines [split [model::loaded_deck header.spice cells.spice $root] "\n"]

@@ -8,8 +8,11 @@ namespace import ::tcltest::*
 set root  [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 
-proc fit {name args} {
-    set output [exec tclsh [file join $::root scripts stage_fit.tcl] {*}$args [file join $::cases $name] 2>@1]
+# Figures of the fit of one or more cases; where a key is printed more than
+# once, the last value stands.
+proc fit {names args} {
+    set output [exec tclsh [file join $::root scripts stage_fit.tcl] {*}$args \
+                    {*}[lmap name $names {file join $::cases $name}] 2>@1]
     set result [dict create]
     foreach line [split $output "\n"] {
         if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {dict set result $key $value}
@@ -108,22 +111,13 @@ test garbled-band {a band end that is no number fails} -body {
 # several settings: the last line is the worst zero error of them all
 # ------------------------------------------------------------------------------
 
-proc last_error {args} {
-    set output [exec tclsh [file join $::root scripts stage_fit.tcl] {*}[lmap name $args {file join $::cases $name}] 2>@1]
-    set value ""
-    foreach line [split $output "\n"] {
-        regexp {^zero_error_pct = (\S+)$} $line -> value
-    }
-    return $value
-}
-
 test settings-worst-last {the detuned sweep's error is the last line, read after the cancelled one} -body {
-    set worst [last_error stage_cancelled.dat stage_detuned.dat]
+    set worst [dict get [fit {stage_cancelled.dat stage_detuned.dat}] zero_error_pct]
     list [expr {$worst > 1000}] [near $worst [dict get [fit stage_detuned.dat] zero_error_pct] 0.5]
 } -result {1 1}
 
 test settings-worst-first {the same worst when the detuned sweep comes first} -body {
-    set worst [last_error stage_detuned.dat stage_cancelled.dat]
+    set worst [dict get [fit {stage_detuned.dat stage_cancelled.dat}] zero_error_pct]
     list [expr {$worst > 1000}] [near $worst [dict get [fit stage_detuned.dat] zero_error_pct] 0.5]
 } -result {1 1}
 

@@ -3,11 +3,12 @@
 * ------------------------------------------------------------------------------
 
 * The including deck sets the parameter code and includes the macro and
-* lib/macro_bench.sp. PD falls at 100 ns. A 10 MHz tone of 20 mV a side
-* starts at 700 ns, after READY, and the amplifier gain is taken over ten
-* cycles from 1.2 us.
+* lib/macro_bench.sp. PD falls at 102 ns, 2 ns after a clock edge, so that
+* the first edge that the sequencer counts is a whole period later and READY
+* comes at its latest. A 10 MHz tone of 20 mV a side starts at 700 ns, after
+* READY, and the amplifier gain is taken over ten cycles from 1.2 us.
 vdd       vdd    0      {vdd}
-vpd       pds    0      pwl(0 {vdd} 100n {vdd} 101n 0)
+vpd       pds    0      pwl(0 {vdd} 102n {vdd} 103n 0)
 vsp       sp     vref   sin(0  0.02 10e6 700n)
 vsn       sn     vref   sin(0 -0.02 10e6 700n)
 
@@ -18,10 +19,10 @@ xdut      vdd 0 inp inn sump sumn outp outn code4 code3 code2 code1 code0
 .save v(xdut.vboost) i(vdd) v(half) v(vref) v(xdut.bias_en)
 .save v(xdut.cmfb_en) v(xdut.release)
 
-.options reltol=1e-4
+* The step is held under 1 ns, the clock's edge time.
 .control
 set num_threads=1
-tran 0.1n 2.2u
+tran 0.1n 2.2u 0 1n
 set wake_run = $curplot
 
 * ready time and output common mode at ready
