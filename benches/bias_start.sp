@@ -4,9 +4,9 @@ Baures bias start-up
 * ------------------------------------------------------------------------------
 
 * VDD ramps in 500 ns with PD high, PD falls at 802 ns, rises again at 1.8 us
-* and falls at 2.302 us, each fall 2 ns after a clock edge. Settling is judged on the drain current of a tail copy
-* on NBIAS, not on NBIAS itself, because the gate voltage reaches its band
-* well before the current does.
+* and falls at 2.302 us, each fall 2 ns after a clock edge. Settling is judged
+* on the drain current of a tail copy on NBIAS, not on NBIAS itself, because
+* the gate voltage reaches its band well before the current does.
 .param code=16
 .param band=0
 .param clock_start=500n
@@ -30,8 +30,7 @@ xtail     dtail  xdut.xana.nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4
 
 .control
 set num_threads=1
-* The step is held under 1 ns, the clock's edge time.
-tran 0.2n 3.3u 0 1n
+tran 0.2n 3.3u
 
 let tail = -i(vtail)
 meas tran t_first when v(xdut.bias_en) = v(half) rise=1

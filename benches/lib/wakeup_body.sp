@@ -19,10 +19,11 @@ xdut      vdd 0 inp inn sump sumn outp outn code4 code3 code2 code1 code0
 .save v(xdut.vboost) i(vdd) v(half) v(vref) v(xdut.bias_en)
 .save v(xdut.cmfb_en) v(xdut.release)
 
-* The step is held under 1 ns, the clock's edge time.
+* The sequencer's flops need steps of 0.1 ns or less across their clock's
+* edges: with a 1 ns ceiling they loaded on a falling edge.
 .control
 set num_threads=1
-tran 0.1n 2.2u 0 1n
+tran 0.1n 2.2u
 set wake_run = $curplot
 
 * ready time and output common mode at ready
