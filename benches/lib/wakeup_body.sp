@@ -36,10 +36,9 @@ let cm_error_mv = abs(cm_ready - mean(v(vref))) * 1000
 echo "ready_ns = $&ready_ns"
 echo "cm_error_mv = $&cm_error_mv"
 
-* largest common-mode excursion from bias_en to ready
-meas tran t_bias when v(xdut.bias_en) = v(half) rise=1
+* largest common-mode excursion from the fall of PD to ready
 let excursion = abs(common - v(vref))
-meas tran cm_excursion_v max excursion from=$&t_bias to=$&t_ready
+meas tran cm_excursion_v max excursion from=$&t_pd to=$&t_ready
 let cm_excursion_mv = cm_excursion_v * 1000
 echo "cm_excursion_mv = $&cm_excursion_mv"
 

@@ -45,7 +45,7 @@ Every node of the network sits at 0.6 VDD, where no thin-oxide switch turns on, 
 
 ## 2. Results
 
-The table gives each row of the specification, and the project's own rows, with the figure of each corner. Every transistor figure comes from the spec group of one run of `signoff run signoff/baures.toml` on revision 574cfc4 (the design of be3a2e9), from a clean clone through `.ci/run`; that run was stopped in its fault group, after the spec group had finished, to correct the zero-error row (below), in which the core, the bias and the CMFB are simulated as their extracted layouts (Magic, capacitance only, parallel fingers merged) and every other block as its schematic, with junction areas and estimated wire loads. These are marked "extracted" below. The core's own row comes from `signoff run signoff/core.toml` on the same extractions. Model figures come from the model bench of the same run, the sequencer's from Icarus, and the flow's from the sequencer routed by OpenROAD. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.71 V, resistors and capacitors high), ff_hot_lv (ff, 85 C, 1.71 V, low), ss_cold_rc_low (ss, -40 C, 1.71 V, low) and ff_hot_rc_high (ff, 85 C, 1.89 V, high). The last two hold the passives' extremes against the transistors. The core's own row (`signoff run signoff/core.toml`, the drawn core with its bias and CMFB on the resonator's load) is given in section 10.
+The table gives each row of the specification, and the project's own rows, with the figure of each corner. Every transistor figure comes from the spec group of one run of `signoff run signoff/baures.toml` on revision a43aea0 (the circuits of be3a2e9, whose wake-up decks release PD 2 ns after a clock edge), from a clean clone through `.ci/run`, in which the core, the bias and the CMFB are simulated as their extracted layouts (Magic, capacitance only, parallel fingers merged) and every other block as its schematic, with junction areas and estimated wire loads. These are marked "extracted" below. The core's own row comes from `signoff run signoff/core.toml` on the same extractions. Model figures come from the model bench of the same run, the sequencer's from Icarus, and the flow's from the sequencer routed by OpenROAD. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.71 V, resistors and capacitors high), ff_hot_lv (ff, 85 C, 1.71 V, low), ss_cold_rc_low (ss, -40 C, 1.71 V, low) and ff_hot_rc_high (ff, 85 C, 1.89 V, high). The last two hold the passives' extremes against the transistors. The core's own row (`signoff run signoff/core.toml`, the drawn core with its bias and CMFB on the resonator's load) is given in section 10.
 
 | Row | Limit | tt | ss_cold | ff_hot_lv | ss_cold_rc_low | ff_hot_rc_high | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -56,8 +56,8 @@ The table gives each row of the specification, and the project's own rows, with 
 | Centre-frequency error at the best band and code | <= 1 % | 0.45 | 0.64 | 0.05 | 0.05 | 0.49 | extracted | `tune` |
 | Tuning range, BAND low | >= 50 % | 55.0 | 56.8 | 52.7 | 52.3 | 58.1 | extracted | `tune` |
 | Centre-frequency sigma/mean, BAND low, code 16, 30 samples | <= 0.01 | 0.0030 |  |  |  |  | extracted | `f0_spread` |
-| Output common-mode error at READY, three settings | <= 10 mV | 5.2 | 8.0 | 4.9 | 7.4 | 1.0 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
-| READY after PD falls, three settings | <= 500 ns | 450.4 | 450.7 | 450.4 | 450.7 | 450.3 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
+| Output common-mode error at READY, three settings | <= 10 mV | 5.2 | 8.1 | 4.9 | 7.4 | 1.0 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
+| READY after PD falls, three settings | <= 500 ns | 448.4 | 448.7 | 448.4 | 448.7 | 448.3 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
 | Whole circuit, gain at 10 MHz in transient, three settings | >= 30 dB | 34.0 | 31.9 | 34.1 | 34.0 | 33.6 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
 | Active supply current | <= 8 mA | 6.07 |  |  |  |  | extracted | `wakeup` |
 | Power-down supply current | <= 5 uA |  |  |  |  | 0.64 | extracted | `powerdown` |
@@ -72,17 +72,17 @@ The table gives each row of the specification, and the project's own rows, with 
 | Spare of 10 MHz inside both bands (project row) | >= 0.5 % | 28.83 | 8.03 | 9.31 | 1.78 | 1.44 | extracted | `tune` |
 | Lowest boost rail after READY, three settings (project row) | >= 3.2 V | 3.52 | 3.35 | 3.33 | 3.34 | 3.70 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
 | Worst feed-forward zero error, three settings (project row) | <= 20 % | 5.2 | 15.6 | 13.0 | 17.8 | 7.4 | extracted | `stages` |
-| Output common-mode excursion, bias_en to READY, three settings (project row, open at BAND low, code 0) | <= 100 mV | 115.4 | 155.7 | 62.5 | 103.3 | 98.3 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
+| Output common-mode excursion, PD falling to READY, three settings (project row, open at BAND low, code 0) | <= 100 mV | 117.2 | 157.7 | 62.6 | 104.5 | 98.3 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
 | Settled output common-mode error, BAND low, code 16, worst of 30 samples (project row) | <= 10 mV | 4.4 |  | 6.0 | 7.0 |  | extracted | `cm_spread` |
 | Model's own loaded gain at 10 MHz, BAND low, code 16 (project row) | >= 30 dB | 34.3 | 32.5 | 34.1 | 34.3 | 34.1 | model | `model` |
 | Noise at 10 MHz (stretch, .noise estimate) | <= 6 nV/rtHz | 5.77 | 5.55 | 5.62 | 4.89 | 6.73 | extracted | `noise` |
 | Input offset sigma, 30 samples (stretch) | <= 3 mV | 1.11 | | | | | extracted | `offset` |
 
-The run's spec group ended open, with 37 of 38 items met: the one row marked open above misses its limit and stands in `signoff/pending` (section 11). That run read the zero-error row at BAND high, code 31 alone, because the stage fit printed one figure for each setting and the last was taken; the fit now prints the worst of the three settings last, and the row's figures above are that worst, from the same sweeps. The noise stretch row is missed at ff_hot_rc_high (6.73 nV/rtHz), which gates nothing. The sequencer's rows are judged once, because logic simulation has no transistor corner and the flow times its own slow and fast corners, so their figures stand in the tt column.
+The run's spec group ended open, with 37 of 38 items met: the one row marked open above misses its limit and stands in `signoff/pending` (section 11). The noise stretch row is missed at ff_hot_rc_high (6.73 nV/rtHz), which gates nothing. The sequencer's rows are judged once, because logic simulation has no transistor corner and the flow times its own slow and fast corners, so their figures stand in the tt column.
 
-Where a row lists several settings, each corner's figure is the worst of them. The three settings are (BAND low, code 0), (BAND low, code 16) and (BAND high, code 31). The project adds rows of its own to the specification's. A loop with a right-half-plane pair can keep every unity crossing far from it, so the loop bench also counts the encirclements of -1. The bank switches were sized for a boost rail of 1.9 VDD at the slow corner, so the whole circuit's boost rail is held above 3.2 V. The zero-error row holds each feed-forward zero to the pole that it should cancel, with the output on the real network at the code. The DAC and the next resonator see the output common mode from bias_en on, so it is to stay within 100 mV of VCM through the wake-up, and its settled value is held within 10 mV of 0.6 VDD in every mismatch sample at tt, ss_cold_rc_low and ff_hot_lv. The static error and the mismatch share that budget, so the CMFB's DC loop gain is held to 30 dB. The spare row holds 10 MHz at least 0.5% inside the span of both bands. The model's own loaded gain is held to the specification's 30 dB, because the agreement row alone cannot see a slip in a block that the model is built from. signoff prints the offset row as met on the schematic, although its deck runs the same extracted netlists as the others.
+Where a row lists several settings, each corner's figure is the worst of them. The three settings are (BAND low, code 0), (BAND low, code 16) and (BAND high, code 31). The project adds rows of its own to the specification's. A loop with a right-half-plane pair can keep every unity crossing far from it, so the loop bench also counts the encirclements of -1. The bank switches were sized for a boost rail of 1.9 VDD at the slow corner, so the whole circuit's boost rail is held above 3.2 V. The zero-error row holds each feed-forward zero to the pole that it should cancel, with the output on the real network at the code. The DAC and the next resonator see the output common mode from the fall of PD on, so it is to stay within 100 mV of VCM through the wake-up, and its settled value is held within 10 mV of 0.6 VDD in every mismatch sample at tt, ss_cold_rc_low and ff_hot_lv. The static error and the mismatch share that budget, so the CMFB's DC loop gain is held to 30 dB. The spare row holds 10 MHz at least 0.5% inside the span of both bands. The model's own loaded gain is held to the specification's 30 dB, because the agreement row alone cannot see a slip in a block that the model is built from. signoff prints the offset row as met on the schematic, although its deck runs the same extracted netlists as the others.
 
-Every row of the specification is built, and every row is met at the five corners except the project's excursion row at BAND low, code 0. There the output tails pass their threshold after release at tt, ss_cold and ss_cold_rc_low, and the loop alone slews the load gates through it: the output common mode leaves VCM by up to 155.7 mV, against 100 mV. It stands in `signoff/pending` with twelve recorded attempts (note on the CMFB's DC loop gain). At BAND high, code 31 the excursion is met with 1.7 mV to spare at ff_hot_rc_high, short of the 15 mV that the wake-up is meant to keep. The tail headroom at the crossings outside CI and the parts of the full-scale and model work that are not built yet also stand in `signoff/pending`.
+Every row of the specification is built, and every row is met at the five corners except the project's excursion row at BAND low, code 0. There the output tails pass their threshold after release at tt, ss_cold and ss_cold_rc_low, and the loop alone slews the load gates through it: the output common mode leaves VCM by up to 157.7 mV, against 100 mV. It stands in `signoff/pending` with twelve recorded attempts (note on the CMFB's DC loop gain). At BAND high, code 31 the excursion is met with 1.7 mV to spare at ff_hot_rc_high, short of the 15 mV that the wake-up is meant to keep, which also stands in `signoff/pending`. The tail headroom at the crossings outside CI and the parts of the full-scale and model work that are not built yet also stand in `signoff/pending`.
 
 ## 3. Ports
 
@@ -117,11 +117,11 @@ The sequencer's events are counted in rising edges of CLK after PD falls, as giv
 | release | 12 | 300 ns |
 | READY | 18 | 450 ns |
 
-The figure below shows the whole circuit waking from power-down at tt, BAND low and code 16 (`make plots` on revision 2931307, from `signoff sim signoff/baures.toml wakeup --corner tt`, extracted), with the sequencer's enables, the output common mode against 0.6 VDD and the differential output. READY rises 450.4 ns after PD falls, when the output common mode is 5.2 mV from its target. Its largest excursion from bias_en to READY is 73.6 mV; the outputs ring after bias_en as the core starts, and again as the output tails pass their threshold just before release. The 10 MHz tone that starts at 700 ns gives a gain of 34.2 dB from node B to the output.
+The figure below shows the whole circuit waking from power-down at tt, BAND low and code 16 (`make doc/baures_wakeup.png` on revision a43aea0, from `signoff sim signoff/baures.toml wakeup --corner tt`, extracted), with the sequencer's enables, the output common mode against 0.6 VDD and the differential output. READY rises 448.4 ns after PD falls, when the output common mode is 5.2 mV from its target. Its largest excursion from the fall of PD to READY is 75.3 mV; the outputs step up as PD enables the keepers' reference, ring after bias_en as the core starts, and again as the output tails pass their threshold just before release. The 10 MHz tone that starts at 700 ns gives a gain of 34.2 dB from node B to the output.
 
 ![Wake-up of the whole circuit at tt](doc/baures_wakeup.png)
 
-The common mode rises by about 50 mV during the output-tail ramp after cmfb_en, dips and rings for about 40 ns after the replica leaves the load gates at release, and is settled before READY at tt. At ss_cold it is still 61 mV away at READY.
+The common mode steps up by about 50 mV within 15 ns of PD falling, as the keepers' reference rises and couples through the banks (note on the output common mode at the fall of PD), and relaxes through the load resistors by cmfb_en. It dips by about 75 mV and rings for about 40 ns as the output tails pass their threshold at release, and is settled before READY at tt. At ss_cold, BAND low, code 0 the tails pass their threshold after release, and the common mode swings by up to 157.7 mV before READY and is within 7.6 mV of its target when READY rises (sign-off on a43aea0; note on the CMFB's DC loop gain).
 
 ## 6. Application conditions
 
@@ -216,7 +216,7 @@ The measurements that the project writes have their own tests in `tests/`, on in
 | `bias_resistor_long` | the constant-gm resistor of the bias drawn twice as long, in the schematic and the layout | `model_gain`, the model's own loaded gain |
 | `core_gate_crossed` | one stage-1 unit drawn with its gates crossed | LVS of `signoff/core.toml` |
 
-Two runs are kept outside CI, because they take longer than a CI run allows. `make crossings` runs three crossings that the five locked corners leave out (ff, 85 C, 1.89 V and ss, 85 C, 1.71 V with the passives low, and ss, -40 C, 1.89 V with them high). At each it runs every block's shortest bench, the trim search, the loop and the stage fit at their three settings, the common-mode loop and the whole-circuit wake-up, and writes `doc/crossings_table.rst`. The benches that print each stage's tail headroom also run at ff_hot_lv, because every tail must keep 50 mV there and at ss, 85 C, 1.71 V. `make tune_parasitic` runs the trim search with 50 fF added on nodes A and B at tt, ss_cold_rc_low and ff_hot_rc_high, and writes `doc/tune_parasitic_table.rst`. `doc/crossings.rst` describes both. The crossing table now in `doc/` was written by `make crossings` on be3a2e9, the design of this revision, with the stage fit run again to read all three settings (`crossings.tcl crossings --saved`). `make model_sweep` runs the model over the 32 codes of both bands at the five sign-off corners and writes `doc/model_sweep_table.rst`.
+Two runs are kept outside CI, because they take longer than a CI run allows. `make crossings` runs three crossings that the five locked corners leave out (ff, 85 C, 1.89 V and ss, 85 C, 1.71 V with the passives low, and ss, -40 C, 1.89 V with them high). At each it runs every block's shortest bench, the trim search, the loop and the stage fit at their three settings, the common-mode loop and the whole-circuit wake-up, and writes `doc/crossings_table.rst`. The benches that print each stage's tail headroom also run at ff_hot_lv, because every tail must keep 50 mV there and at ss, 85 C, 1.71 V. `make tune_parasitic` runs the trim search with 50 fF added on nodes A and B at tt, ss_cold_rc_low and ff_hot_rc_high, and writes `doc/tune_parasitic_table.rst`. `doc/crossings.rst` describes both. The crossing table now in `doc/` was written by `make crossings` on be3a2e9, whose circuits are those of this revision, with the stage fit run again to read all three settings (`crossings.tcl crossings --saved`); its wake-up then released PD on a clock edge and measured the excursion from bias_en. `make model_sweep` runs the model over the 32 codes of both bands at the five sign-off corners and writes `doc/model_sweep_table.rst`.
 
 ## 12. Build and run
 
