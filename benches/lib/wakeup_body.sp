@@ -19,8 +19,8 @@ xdut      vdd 0 inp inn sump sumn outp outn code4 code3 code2 code1 code0
 .save v(xdut.vboost) i(vdd) v(half) v(vref) v(xdut.bias_en)
 .save v(xdut.cmfb_en) v(xdut.release)
 
-* The sequencer's flops need steps of 0.1 ns or less across their clock's
-* edges: with a 1 ns ceiling they loaded on a falling edge.
+* The step is held at 0.1 ns for the sequencer's flops: with a 1 ns ceiling
+* the gated clock fell in one 0.3 ns step and every flop loaded a 1.
 .control
 set num_threads=1
 tran 0.1n 2.2u

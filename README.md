@@ -45,7 +45,7 @@ Every node of the network sits at 0.6 VDD, where no thin-oxide switch turns on, 
 
 ## 2. Results
 
-The table gives each row of the specification, and the project's own rows, with the figure of each corner. Every transistor figure comes from the spec group of one run of `signoff run signoff/baures.toml` on revision a43aea0 (the circuits of be3a2e9, whose wake-up decks release PD 2 ns after a clock edge), from a clean clone through `.ci/run`, in which the core, the bias and the CMFB are simulated as their extracted layouts (Magic, capacitance only, parallel fingers merged) and every other block as its schematic, with junction areas and estimated wire loads. These are marked "extracted" below. The core's own row comes from `signoff run signoff/core.toml` on the same extractions. Model figures come from the model bench of the same run, the sequencer's from Icarus, and the flow's from the sequencer routed by OpenROAD. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.71 V, resistors and capacitors high), ff_hot_lv (ff, 85 C, 1.71 V, low), ss_cold_rc_low (ss, -40 C, 1.71 V, low) and ff_hot_rc_high (ff, 85 C, 1.89 V, high). The last two hold the passives' extremes against the transistors. The core's own row (`signoff run signoff/core.toml`, the drawn core with its bias and CMFB on the resonator's load) is given in section 10.
+The table gives each row of the specification, and the project's own rows, with the figure of each corner. Every transistor figure comes from the spec group of one run of `signoff run signoff/baures.toml` on revision a639553 (the circuits of be3a2e9; the wake-up decks release PD 2 ns after a clock edge and measure the excursion from the fall of PD), from a clean clone through `.ci/run`, in which the core, the bias and the CMFB are simulated as their extracted layouts (Magic, capacitance only, parallel fingers merged) and every other block as its schematic, with junction areas and estimated wire loads. These are marked "extracted" below. The core's own row comes from `signoff run signoff/core.toml` on the same extractions. Model figures come from the model bench of the same run, the sequencer's from Icarus, and the flow's from the sequencer routed by OpenROAD. The corners are tt (27 C, 1.8 V), ss_cold (ss, -40 C, 1.71 V, resistors and capacitors high), ff_hot_lv (ff, 85 C, 1.71 V, low), ss_cold_rc_low (ss, -40 C, 1.71 V, low) and ff_hot_rc_high (ff, 85 C, 1.89 V, high). The last two hold the passives' extremes against the transistors. The core's own row (`signoff run signoff/core.toml`, the drawn core with its bias and CMFB on the resonator's load) is given in section 10.
 
 | Row | Limit | tt | ss_cold | ff_hot_lv | ss_cold_rc_low | ff_hot_rc_high | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The table gives each row of the specification, and the project's own rows, with 
 | Spare of 10 MHz inside both bands (project row) | >= 0.5 % | 28.83 | 8.03 | 9.31 | 1.78 | 1.44 | extracted | `tune` |
 | Lowest boost rail after READY, three settings (project row) | >= 3.2 V | 3.52 | 3.35 | 3.33 | 3.34 | 3.70 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
 | Worst feed-forward zero error, three settings (project row) | <= 20 % | 5.2 | 15.6 | 13.0 | 17.8 | 7.4 | extracted | `stages` |
-| Output common-mode excursion, PD falling to READY, three settings (project row, open at BAND low, code 0) | <= 100 mV | 117.2 | 157.7 | 62.6 | 104.5 | 98.3 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
+| Output common-mode excursion, PD falling to READY, three settings (project row, open at BAND low, code 0) | <= 100 mV | 117.2 | 157.7 | 67.5 | 104.5 | 98.3 | extracted | `wakeup`, `wakeup_low`, `wakeup_high` |
 | Settled output common-mode error, BAND low, code 16, worst of 30 samples (project row) | <= 10 mV | 4.4 |  | 6.0 | 7.0 |  | extracted | `cm_spread` |
 | Model's own loaded gain at 10 MHz, BAND low, code 16 (project row) | >= 30 dB | 34.3 | 32.5 | 34.1 | 34.3 | 34.1 | model | `model` |
 | Noise at 10 MHz (stretch, .noise estimate) | <= 6 nV/rtHz | 5.77 | 5.55 | 5.62 | 4.89 | 6.73 | extracted | `noise` |
@@ -121,7 +121,7 @@ The figure below shows the whole circuit waking from power-down at tt, BAND low 
 
 ![Wake-up of the whole circuit at tt](doc/baures_wakeup.png)
 
-The common mode steps up by about 50 mV within 15 ns of PD falling, as the keepers' reference rises and couples through the banks (note on the output common mode at the fall of PD), and relaxes through the load resistors by cmfb_en. It dips by about 75 mV and rings for about 40 ns as the output tails pass their threshold at release, and is settled before READY at tt. At ss_cold, BAND low, code 0 the tails pass their threshold after release, and the common mode swings by up to 157.7 mV before READY and is within 7.6 mV of its target when READY rises (sign-off on a43aea0; note on the CMFB's DC loop gain).
+The common mode steps up by about 50 mV within 15 ns of PD falling, as the keepers' reference rises and couples through the banks (note on the output common mode at the fall of PD), and relaxes through the load resistors by cmfb_en. It dips by about 75 mV and rings for about 40 ns as the output tails pass their threshold at release, and is settled before READY at tt. At ss_cold, BAND low, code 0 the tails pass their threshold after release, and the common mode swings by up to 157.7 mV before READY and is within 7.6 mV of its target when READY rises (sign-off on a639553; note on the CMFB's DC loop gain).
 
 ## 6. Application conditions
 

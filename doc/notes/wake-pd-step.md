@@ -7,4 +7,4 @@ Reading the output common mode of the fifteen whole-circuit runs of the sign-off
 PD alone enables KVCM, the keepers' reference, which rises from 0 to 0.7 V in 20 ns (a scratch run of `wakeup` at tt saving KVCM, node A and the outputs). Its step couples through the keepers onto the off plates and through the banks onto nodes A and B and the outputs, which only the load resistors hold while the output tails are off. The boost rail's rise from the first gated clock edge couples in the same way through the switch gates.
 
 ## Fix
-The excursion rows now run from the fall of PD to READY, because the DAC and the next resonator see the outputs from then on. The circuit is unchanged: the step stays inside the 100 mV of the rows at every corner and setting, but it leaves little of the 15 mV that the wake-up is meant to keep, which stands open in `signoff/pending`.
+The excursion rows now run from the fall of PD to READY, because the DAC and the next resonator see the outputs from then on. The circuit is unchanged. In the sign-off on a639553 the rows read 94.4 mV at BAND low, code 16 (80.2 mV from bias_en on a43aea0) and 98.3 mV at BAND high, code 31, both at ff_hot_rc_high, so the step stays inside the rows' 100 mV at every corner and setting, but it leaves less than the 15 mV that the wake-up is meant to keep, which stands open in `signoff/pending`.
