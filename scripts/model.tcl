@@ -149,21 +149,22 @@ proc model::setting {band code} {
     return "band_${band}_code_$code"
 }
 
-# Level that the boost replica holds at BAND low, code 16, in a run of its
-# own, so that its transient does not carry the passive run's 128 banks.
+# Level that the boost replica holds at the model's own setting, in a run of
+# its own, so that its transient does not carry the passive run's 128 banks.
 proc model::boost_deck {header netlist root} {
+    variable code
+    variable band
     set lines [title_and_includes "Baures model, boost level" $header $netlist]
     lappend lines \
-        ".param code=16" \
-        ".param band=0" \
+        ".param code=$code" \
+        ".param band=$band" \
         ".include $root/benches/lib/boost_replica.sp" \
-        "vdd       vdd    0      {vdd}" \
-        "vc0       code0  0      0" \
-        "vc1       code1  0      0" \
-        "vc2       code2  0      0" \
-        "vc3       code3  0      0" \
-        "vc4       code4  0      {vdd}" \
-        "vband     band   0      0" \
+        "vdd       vdd    0      {vdd}"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend lines [format "%-9s %-6s 0      %s" vc$bit code$bit [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]]
+    }
+    lappend lines \
+        [format "vband     band   0      %s" [expr {$band ? "{vdd}" : 0}]] \
         ".save v(rboost)" \
         ".control" \
         "set num_threads=1" \
