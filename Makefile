@@ -120,6 +120,19 @@ tune_parasitic: all
 	tclsh scripts/crossings.tcl tune_parasitic
 
 # ------------------------------------------------------------------------------
+# DAC pattern of the wake-up benches, committed, outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: dac_pattern
+
+# The clock of benches/lib/macro_bench.sp rises every 25 ns from 0, and PD
+# falls at 102 ns in benches/lib/wakeup_body.sp, so the first edge comes
+# 23 ns after the fall. 88 periods reach past the 2.2 us run.
+dac_pattern:
+	tclsh scripts/dac_pattern.tcl --frequency 10e6 --period 25e-9 --first-edge 23e-9 \
+	    --amplitude 1.0 --length 88 --output benches/lib/dac_pattern.sp
+
+# ------------------------------------------------------------------------------
 # Datasheet plots, outside CI
 # ------------------------------------------------------------------------------
 
