@@ -17,6 +17,8 @@ vdd       vdd    0      pwl(0 0 500n {vdd})
 vpd       pds    0      pwl(0 0 500n {vdd} 802n {vdd} 803n 0 1800n 0 1801n {vdd} 2302n {vdd} 2303n 0)
 vsp       sp     vref   0
 vsn       sn     vref   0
+vdacp     dacp   vref   0
+vdacn     dacn   vref   0
 
 xdut      vdd 0 inp inn sump sumn outp outn code4 code3 code2 code1 code0
 +         band pd clk ready baures

@@ -13,6 +13,8 @@ vdd       vdd    0      {vdd}
 vpd       pds    0      {vdd}
 vsp       sp     vref   0
 vsn       sn     vref   0
+vdacp     dacp   vref   0
+vdacn     dacn   vref   0
 
 xdut      vdd 0 inp inn sump sumn outp outn code4 code3 code2 code1 code0
 +         band pd clk ready baures

@@ -6,6 +6,7 @@ Baures wake-up and whole-circuit function
 .param code=16
 .param band=0
 .param clock_start=0
+.param signal=0
 .include ../spice/baures.spice
 .include lib/macro_bench.sp
 .include lib/wakeup_body.sp

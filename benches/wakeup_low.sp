@@ -6,6 +6,7 @@ Baures wake-up and whole-circuit function at BAND low, code 0
 .param code=0
 .param band=0
 .param clock_start=0
+.param signal=1
 .include ../spice/baures.spice
 .include lib/macro_bench.sp
 .include lib/wakeup_body.sp

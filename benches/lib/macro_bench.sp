@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * The including deck places xdut (baures) and drives pds, the power-down
-* source node, and sp/sn, the input source nodes. Signals reach the macro
+* source node, sp/sn, the input source nodes, and dacp/dacn, the DAC's. Signals reach the macro
 * through 1 kOhm with 1 ns edges, and the input through 50 Ohm.
 vref      vref   0      {0.6*vdd}
 vhalf     half   0      {vdd/2}
@@ -17,9 +17,12 @@ rclk      clks   clk    1k
 rsp       sp     inp    50
 rsn       sn     inn    50
 
-* modulator loads
-xrdp      sump   vref   0   sky130_fd_pr__res_high_po W=1 L=29.6
-xrdn      sumn   vref   0   sky130_fd_pr__res_high_po W=1 L=29.6
+* modulator loads. The DAC resistors return to dacp and dacn, which the
+* including deck drives, through the DAC switches' on-resistance.
+rdsp      dacp   dacsp  100
+rdsn      dacn   dacsn  100
+xrdp      sump   dacsp  0   sky130_fd_pr__res_high_po W=1 L=29.6
+xrdn      sumn   dacsn  0   sky130_fd_pr__res_high_po W=1 L=29.6
 xrlp      outp   vref   0   sky130_fd_pr__res_high_po W=1 L=29.6
 xrln      outn   vref   0   sky130_fd_pr__res_high_po W=1 L=29.6
 

@@ -2,15 +2,27 @@
 * wakeup_body.sp   wake-up from power-down, then a 10 MHz tone
 * ------------------------------------------------------------------------------
 
-* The including deck sets the parameter code and includes the macro and
-* lib/macro_bench.sp. PD falls at 102 ns, 2 ns after a clock edge, so that
+* The including deck sets the parameters code, band and signal, and includes
+* the macro and lib/macro_bench.sp. PD falls 2 ns after a clock edge, so that
 * the first edge that the sequencer counts is a whole period later and READY
-* comes at its latest. A 10 MHz tone of 20 mV a side starts at 700 ns, after
-* READY, and the amplifier gain is taken over ten cycles from 1.2 us.
+* comes at its latest. With signal = 1 a full-scale 10 MHz input and the
+* modulator's 1-bit DAC pattern start at the fall of PD, because the
+* modulator does not wait for READY. With signal = 0 the DAC rests at the
+* reference and a tone of 20 mV a side starts at 700 ns, after READY. The
+* amplifier gain is taken over ten cycles from 1.2 us.
+.include full_scale.sp
+.param pd_fall    = 102n
+.param dac_ref    = {signal * dac_full}
+.param tone       = {signal ? dac_full : 0.02}
+.param tone_start = {signal ? pd_fall : 700n}
+.csparam signal = {signal}
+.csparam full_scale = {full_scale}
+
 vdd       vdd    0      {vdd}
-vpd       pds    0      pwl(0 {vdd} 102n {vdd} 103n 0)
-vsp       sp     vref   sin(0  0.02 10e6 700n)
-vsn       sn     vref   sin(0 -0.02 10e6 700n)
+vpd       pds    0      pwl(0 {vdd} {pd_fall} {vdd} {pd_fall + 1n} 0)
+vsp       sp     vref   sin(0 {tone}  10e6 {tone_start})
+vsn       sn     vref   sin(0 {-tone} 10e6 {tone_start})
+.include dac_pattern.sp
 
 xdut      vdd 0 inp inn sump sumn outp outn code4 code3 code2 code1 code0
 +         band pd clk ready baures
@@ -64,6 +76,33 @@ echo "gain_10m_db = $&gain_10m_db"
 echo "out_amplitude_mv = $&out_mv"
 let b_uv = 2e6 * sqrt(b_sin^2 + b_cos^2) / mean(window)
 echo "b_amplitude_uv = $&b_uv"
+
+* Pump and clock spurs, from the quiet run alone, where nothing else lies at
+* their frequencies. The tone still grows over the window, so each line is
+* taken through a Hann window, whose leakage from the tone falls fast enough
+* to leave 20 bins clear. The lines at the clock and its second harmonic add
+* to the output whatever the tone, so they are given against the full-scale
+* swing. The tone's products with them grow with the tone, so they are given
+* against the tone, which is the same ratio at full scale.
+if signal = 0
+  let hann = window * (1 - cos(2 * pi * (time - 1.2u) / 1u)) / 2
+  let phase = 2 * pi * 10e6 * time
+  let tone_sin = mean(out * sin(phase) * hann)
+  let tone_cos = mean(out * cos(phase) * hann)
+  let tone_pk = 2 * sqrt(tone_sin^2 + tone_cos^2) / mean(hann)
+  foreach line 40 80 30 50 70 90
+    let phase = 2 * pi * {$line}e6 * time
+    let line_sin = mean(out * sin(phase) * hann)
+    let line_cos = mean(out * cos(phase) * hann)
+    let line_pk = 2 * sqrt(line_sin^2 + line_cos^2) / mean(hann)
+    set reference = tone_pk
+    if $line = 40 or $line = 80
+      set reference = full_scale
+    end
+    let spur = db(line_pk / $reference)
+    echo "spur_{$line}m_dbc = $&spur"
+  end
+end
 
 * curves for the datasheet, on a 2 ns grid
 setplot new
