@@ -191,6 +191,18 @@ doc/baures_loop_gain.png:   $(PLOTDATA)/loop_margins.gp
 doc/baures_wakeup.png:      $(PLOTDATA)/wakeup.log
 
 # ------------------------------------------------------------------------------
+# Third harmonic against output swing, outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: swing_sweep
+
+swing_sweep: all
+	tclsh scripts/swing_sweep.tcl
+
+# drawn by the datasheet plots' pattern rule
+doc/baures_swing.png: $(PLOTDATA)/swing_sweep.dat
+
+# ------------------------------------------------------------------------------
 # Sequencer through the stock OpenROAD flow, outside CI's all
 # ------------------------------------------------------------------------------
 
