@@ -335,8 +335,9 @@ the figures.
 
 The signed-off design was read again with its corner crossings, and the plan's third
 revision added the band bit and the five locked corners. Findings 33 to 39 are that
-review's, with the fix now in the design and the run that covers each. Findings 36
-and 40 to 46 belong to later work and are not entered yet. The crossing ss, 85 C,
+review's, with the fix now in the design and the run that covers each. Findings 36,
+40, 41 and 45 are entered in Section 6, and 42 to 44 and 46 belong to later work and
+are not entered yet. The crossing ss, 85 C,
 1.71 V with the passives low has stage 1's tail in triode (finding 40), which
 ``make crossings`` prints and ``signoff/pending`` lists.
 
@@ -411,3 +412,72 @@ and 40 to 46 belong to later work and are not entered yet. The crossing ss, 85 C
        code 16) and (BAND high, code 31) (note on zero cancellation).
      - ``stages``, ``loop``, ``wakeup``, ``wakeup_low`` and ``wakeup_high`` at the
        five corners (rows ``zero_error``, ``loop_pm``, ``wake_*``).
+
+6. Full-scale review
+====================
+
+The same review read the design at the modulator's signal level. The table gives
+its findings on the full scale, the tails' headroom, the wake-up with signal and the
+pump's spurs, the state of each fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - 36
+     - No bench drives the resonator at the modulator's signal level. At ss_cold and
+       code 0 the loaded resonator gave HD3 of -59.5 dBc at 225 mV differential,
+       which extrapolates to about -47 dBc at the 0.46 V that one period of full DAC
+       current sets.
+     - high
+     - The full scale is stated (0.25 V a side of DAC reference, 0.46 V differential
+       peak at the output), and the bench ``swing`` holds HD3 to -60 dBc and the
+       compression to 0.5 dB at BAND low, code 0 and BAND high, code 31. The
+       compression is met, the harmonic is not. Its cause is stage 4, driven from a
+       node 3 that swings 144 mV, then stage 3, and at code 0 the bank's MOS keepers.
+       Five attempts re-sized stages 3 and 4, replaced the keepers by resistors and
+       enlarged the loads, and the last met the harmonic at three corners but broke
+       five other rows, so the design keeps its first output stage and the row stands
+       in ``signoff/pending`` (notes on the output stage and on the keepers at full
+       scale).
+     - ``swing`` at the five corners (rows ``swing_hd3`` and ``swing_compression``);
+       ``make swing_sweep`` at ss_cold and ss_cold_rc_low (``doc/swing_sweep_table.rst``).
+   * - 40
+     - Under the constant-gm bias the tails' saturation voltage goes as 1/K, so the
+       slow process at 85 C, 1.71 V with the passives low is as tight as the fast one,
+       where stage 1's tail has 19 mV.
+     - medium
+     - That crossing is in ``make crossings``, which prints every tail's headroom
+       against 50 mV. Stage 1's tail is in triode there (-10.2 mV) and has 31.1 mV at
+       ff_hot_lv. A tail of 48/0.5 in place of 16/0.5 at the same current (the bias
+       diode and every NBIAS and NBIASO mirror scaled with it) lowers its saturation
+       voltage from 0.19 to 0.12 V there, which would leave about 59 mV. It is not
+       drawn yet, because it moves the unit, the bias and the CMFB with the output
+       stage's re-size, and the row stands in ``signoff/pending``.
+     - ``make crossings`` (tail headroom in ``doc/crossings_table.rst``).
+   * - 41
+     - Every wake-up ran on a quiet macro, although the modulator does not wait for
+       READY.
+     - medium
+     - The wake-up at BAND low, code 0 and BAND high, code 31 runs with the full-scale
+       10 MHz input and a 1-bit 40 MHz DAC pattern on the DAC resistors, both from the
+       fall of PD, in the polarity that cancels the input at node A. The pattern comes
+       from ``scripts/dac_pattern.tcl`` (``make dac_pattern``), a second-order
+       bandpass modulator with NTF 1 + z^-2 that samples the input at the middle of
+       each DAC hold (note on the DAC pattern). BAND low, code 16 stays quiet. The
+       common-mode error is read on the outputs' mean.
+     - ``wakeup_low`` and ``wakeup_high`` at the five corners (rows ``wake_cm_*``,
+       ``wake_time_*``, ``function_*`` and ``wake_excursion_*``).
+   * - 45
+     - No run measured what the pump and the clock put at the outputs.
+     - low
+     - The quiet wake-up prints the output lines at 40 and 80 MHz against the full
+       scale, and the tone's products at 30, 50, 70 and 90 MHz against the tone,
+       through a Hann window after READY, with the real pump and clock.
+     - ``wakeup`` at the five corners (figures ``spur_*m_dbc``, datasheet Section 7).
+
