@@ -479,5 +479,5 @@ pump's spurs, the state of each fix and the run that covers it.
      - The quiet wake-up prints the output lines at 40 and 80 MHz against the full
        scale, and the tone's products at 30, 50, 70 and 90 MHz against the tone,
        through a Hann window after READY, with the real pump and clock.
-     - ``wakeup`` at the five corners (figures ``spur_*m_dbc``, datasheet Section 7).
+     - ``wakeup`` at the five corners (figures ``spur_*m_dbc``, datasheet Section 8).
 
