@@ -3,8 +3,9 @@
 * ------------------------------------------------------------------------------
 
 * The including deck places xdut (baures) and drives pds, the power-down
-* source node, sp/sn, the input source nodes, and dacp/dacn, the DAC's. Signals reach the macro
-* through 1 kOhm with 1 ns edges, and the input through 50 Ohm.
+* source node, sp/sn, the input source nodes, and dacp/dacn, the DAC's.
+* Signals reach the macro through 1 kOhm with 1 ns edges, and the input
+* through 50 Ohm.
 vref      vref   0      {0.6*vdd}
 vhalf     half   0      {vdd/2}
 rpd       pds    pd     1k
