@@ -176,7 +176,7 @@ The figure below gives the third harmonic against the output swing from 0.1 to 0
 
 The harmonic comes from stage 4, whose pairs are driven by node 3's swing of 144 mV and carry about half the output current at 10 MHz, then from stage 3, and at BAND low, code 0 from the bank's MOS keepers, whose channels follow the off plates. A re-size that cut the differential gain of nodes 2 and 3 and raised the unit counts of stages 3 and 4, with resistor keepers and loads at a quarter of the current density, gave -56.4 to -64.1 dBc and 0.22 dB at most, but broke the zero error, the loop margin, the spare of 10 MHz inside the bands, the model's own gain and the excursion at ff_hot_rc_high, and was withdrawn (notes on the output stage and on the keepers at full scale).
 
-The wake-up at BAND low, code 0 and BAND high, code 31 runs with the full-scale 10 MHz input and the 1-bit DAC pattern of a second-order bandpass modulator (NTF 1 + z^-2, `scripts/dac_pattern.tcl`, committed as `benches/lib/dac_pattern.sp`) on the DAC resistors through 100 Ohm, both from the fall of PD, in the polarity that cancels the input at node A. The pattern samples the input at the middle of each DAC hold, as the modulator's loop filter would make up the hold's delay (note on the DAC pattern). Its rows are in section 2. The pattern is open loop, so it does not see the resonator: at ss_cold_rc_low, BAND low, code 0, where the resonator's centre lies near 14 MHz, the pattern's shaped noise there builds the outputs up to 0.83 V differential by 2.2 us, beyond the full scale, and at BAND high, code 31 to 0.66 V. The outputs also swing by up to 124 mV differential in the 50 ns after PD falls, before the clamp holds them, and stay within a few millivolts of each other from about 200 ns until release; the clamp's gate was not saved in that run, so the cause of the delay was not read. With the signal present the common mode at READY reads 11.4 mV at ss_cold_rc_low, BAND high, code 31, where the resonator sits near 10 MHz and the outputs swing 0.32 to 0.39 V: about 4 mV of it is the common-mode ripple that the swing puts on the outputs' mean, and its mean over the 100 ns about READY is 7.6 mV.
+The wake-up at BAND low, code 0 and BAND high, code 31 runs with the full-scale 10 MHz input and the 1-bit DAC pattern of a second-order bandpass modulator (NTF 1 + z^-2, `scripts/dac_pattern.tcl`, committed as `benches/lib/dac_pattern.sp`) on the DAC resistors through 100 Ohm, both from the fall of PD, in the polarity that cancels the input at node A. The pattern samples the input at the middle of each DAC hold, as the modulator's loop filter would make up the hold's delay (note on the DAC pattern). Its rows are in section 2. The pattern is open loop, so it does not see the resonator: at ss_cold_rc_low, BAND low, code 0, where the resonator's centre lies near 14 MHz, the pattern's shaped noise there builds the outputs up to 0.83 V differential by 2.2 us, beyond the full scale, and at BAND high, code 31 to 0.66 V. At tt, BAND low, code 0 it reaches 0.97 V differential between 700 ns and 1.2 us, and the output common mode then moves by up to 42 mV after READY, which no row measures; at ss_cold, BAND low, code 0 the output reaches 0.68 V and the common mode stays within 11 mV after READY. At ss_cold, BAND low, code 0 the common mode swings by -145 and +156 mV as the output tails pass their threshold after release, as it does without the signal. The outputs also swing by up to 124 mV differential in the 50 ns after PD falls, before the clamp holds them, and stay within a few millivolts of each other from about 200 ns until release; the clamp's gate was not saved in that run, so the cause of the delay was not read. With the signal present the common mode at READY reads 11.4 mV at ss_cold_rc_low, BAND high, code 31, where the resonator sits near 10 MHz and the outputs swing 0.32 to 0.39 V: about 4 mV of it is the common-mode ripple that the swing puts on the outputs' mean, and its mean over the 100 ns about READY is 7.6 mV.
 
 The quiet wake-up (BAND low, code 16) gives the spurs below at the outputs after READY, with the real pump and clock, through a Hann window from 1.2 to 2.2 us (run of section 2, extracted). The lines at 40 and 80 MHz are given against the full-scale swing, and the tone's products near the pump's frequency against the 20 mV tone, which is the same ratio at full scale. The tone's own third harmonic falls on the 30 MHz line, so that line bounds the product from above.
 
