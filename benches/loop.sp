@@ -45,28 +45,52 @@ foreach code 0 16 31
   reset
   alter vbst dc = $boost
 
-  * voltage injection
-  alter vprp ac = 1
-  alter vprn ac = -1
-  alter iprp ac = 0
-  alter iprn ac = 0
-  ac dec 40 1e4 20e9
-  let vx1 = (v(outp) - v(outn)) / 2
-  let ix1 = (i(vprp) - i(vprn)) / 2
-  set voltage_run = $curplot
+  * The loop gain dips below unity at the centre frequency, and its phase
+  * bends sharply at the two crossings there, so 4 to 25 MHz is swept in
+  * 10 kHz steps between two logarithmic runs. The three parts are appended
+  * to one file in rising frequency.
+  foreach part 1 2 3
+    if $part = 1
+      set range = ( dec 40 1e4 3.99e6 )
+    end
+    if $part = 2
+      set range = ( lin 2101 4e6 25e6 )
+    end
+    if $part = 3
+      set range = ( dec 40 25.01e6 20e9 )
+    end
 
-  * current injection
-  alter vprp ac = 0
-  alter vprn ac = 0
-  alter iprp ac = 1
-  alter iprn ac = -1
-  ac dec 40 1e4 20e9
-  let vx2 = (v(outp) - v(outn)) / 2
-  let ix2 = (i(vprp) - i(vprn)) / 2
-  let vx1 = {$voltage_run}.vx1
-  let ix1 = {$voltage_run}.ix1
-  let t = -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
-  wrdata loop_b{$band}c{$code}.dat t
+    * voltage injection
+    alter vprp ac = 1
+    alter vprn ac = -1
+    alter iprp ac = 0
+    alter iprn ac = 0
+    ac $range
+    let vx1 = (v(outp) - v(outn)) / 2
+    let ix1 = (i(vprp) - i(vprn)) / 2
+    set voltage_run = $curplot
+
+    * current injection
+    alter vprp ac = 0
+    alter vprn ac = 0
+    alter iprp ac = 1
+    alter iprn ac = -1
+    ac $range
+    let vx2 = (v(outp) - v(outn)) / 2
+    let ix2 = (i(vprp) - i(vprn)) / 2
+    let vx1 = {$voltage_run}.vx1
+    let ix1 = {$voltage_run}.ix1
+    let t = -1 / (1 - 1 / (2 * (ix1 * vx2 - vx1 * ix2) + vx1 + ix2))
+
+    if $part = 1
+      unset appendwrite
+      set wr_vecnames
+    else
+      set appendwrite
+      unset wr_vecnames
+    end
+    wrdata loop_b{$band}c{$code}.dat t
+  end
 end
 .endc
 .end

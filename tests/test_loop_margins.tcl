@@ -51,6 +51,54 @@ test three-pole-k2 {three poles, gain 2: 67.6 degrees and 12.04 dB} -body {
 } -result {1 1}
 
 # ------------------------------------------------------------------------------
+# resonator loop with its notch below unity
+# ------------------------------------------------------------------------------
+
+# The loop bench's gain at ss_cold_rc_low, BAND high, code 31 on revision
+# da3bde6 misses the specification's 45 degrees at the notch's lower crossing.
+# On the 40-per-decade grid that the bench first used, the same loop reads
+# about 5 degrees better.
+set notch [file join $cases loop_notch_ss_cold_rc_low.dat]
+
+proc thinned {path} {
+    set handle [open $path r]
+    set rows {}
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^\s*([-+0-9.eE]+)\s+\S+\s+\S+\s*$} $line -> frequency]} {
+            lappend rows [list $frequency $line]
+        }
+    }
+    close $handle
+    # ngspice's ac dec 40 1e4 20e9 takes 252 equal steps in log frequency
+    set grid {}
+    for {set k 0} {$k <= 252} {incr k} {lappend grid [expr {1e4 * pow(2e6, $k / 252.0)}]}
+    set kept {}
+    foreach target $grid {
+        set best ""
+        foreach row $rows {
+            set distance [expr {abs([lindex $row 0] - $target)}]
+            if {$best eq "" || $distance < $best} {
+                set best $distance
+                set line [lindex $row 1]
+            }
+        }
+        if {[lindex $kept end] ne $line} {lappend kept $line}
+    }
+    return [makeFile [join $kept "\n"] loop_notch_thinned.dat]
+}
+
+test notch-fine {the notch's lower crossing misses 45 degrees} -body {
+    set r [margins a=[file tail $notch]]
+    list [near [dict get $r pm_deg] 44.64 0.05] [expr {[dict get $r pm_deg] < 45.0}] \
+         [dict get $r unity_crossings_a] [near [dict get $r gm_db] 19.14 0.05]
+} -result {1 1 3 1}
+
+test notch-coarse {on a 40-per-decade grid the same loop reads 49.4 degrees} -body {
+    set r [margins a=[thinned $notch]]
+    list [near [dict get $r pm_deg] 49.4 0.1] [dict get $r unity_crossings_a]
+} -result {1 3}
+
+# ------------------------------------------------------------------------------
 # worst of several loops, both orders
 # ------------------------------------------------------------------------------
 
