@@ -406,12 +406,19 @@ are not entered yet. The crossing ss, 85 C,
      - The band capacitor lands on the output node, and at ss_cold_rc_low with BAND
        high, code 31 the output zero missed its pole by 20.6%.
      - medium
-     - xc1 is re-centred (73.80 um, 10.9 pF) between ss_cold at BAND low, code 0 and
-       ss_cold_rc_low at BAND high, code 31, which leaves 16.7% and 16.5% there. The
-       stage fit, the loop and the wake-up run at (BAND low, code 0), (BAND low,
-       code 16) and (BAND high, code 31) (note on zero cancellation).
+     - xc1 is re-centred between ss_cold at BAND low, code 0 and ss_cold_rc_low at
+       BAND high, code 31. The stage fit, the loop and the wake-up run at (BAND low,
+       code 0), (BAND low, code 16) and (BAND high, code 31) (note on zero
+       cancellation).
      - ``stages``, ``loop``, ``wakeup``, ``wakeup_low`` and ``wakeup_high`` at the
        five corners (rows ``zero_error``, ``loop_pm``, ``wake_*``).
+   * - 47
+     - A 40-per-decade sweep read 49.4 deg at the notch, ss_cold_rc_low, BAND high,
+       code 31; the loop had 44.6 deg.
+     - medium
+     - Notch swept in 10 kHz steps; p1 raised to 7.3 MHz (note on the loop phase at
+       the notch).
+     - ``loop``, five corners.
 
 6. Full-scale review
 ====================

@@ -177,9 +177,9 @@ proc array_draw {x0 y0} {
 # node loads and capacitors
 # ------------------------------------------------------------------------------
 
-set passive_res_length {1 7.41 2 10.89 3 10.89}
+set passive_res_length {1 3.52 2 10.25 3 10.89}
 set passive_mim_net    {xc1 {N1P N1N} xc2 {N2P N2N} xc3 {N3P N3N}}
-set passive_mim_side   {xc1 73.80 xc2 12.28 xc3 16.96}
+set passive_mim_side   {xc1 81.46 xc2 14.32 xc3 17.24}
 
 # ------------------------------------------------------------------ helpers
 # pin or bbox entry on the 5 nm grid
@@ -868,7 +868,8 @@ route_channel $parts $channel_y {VDD N1P N1N N2P N2N N3P N3N}
 
 set row_top 0
 foreach part $parts { set row_top [expr {max($row_top, [lindex [dict get $part bbox] 3])}] }
-set c1 [passive_mim xc1 [expr {$cx - 37.83}] [expr {$row_top + 3.0}]]
+set c1_x [expr {$cx - [dict get $passive_mim_side xc1] / 2.0 - 0.93}]
+set c1 [passive_mim xc1 $c1_x [expr {$row_top + 3.0}]]
 load $top
 route_direct $c1
 

@@ -91,25 +91,30 @@ xf3_38    XP   XN   INP  INN  NBIASO VSS baures_pair
 xf3_39    XP   XN   INP  INN  NBIASO VSS baures_pair
 
 * ------------------------------------------------------------------ resistor loads
-* Each load drops about 0.5 V at tt, which keeps the next tails out of triode
-* at ff, 85 C, 1.71 V, where the unit current is 1.35 times that of tt.
-xr1p      VDD  N1P  VSS sky130_fd_pr__res_high_po W=1.41 L=7.41   $ 1.98 kOhm, 6 units
-xr1n      VDD  N1N  VSS sky130_fd_pr__res_high_po W=1.41 L=7.41
-xr2p      VDD  N2P  VSS sky130_fd_pr__res_high_po W=1.41 L=10.89  $ 2.78 kOhm, 4 units
-xr2n      VDD  N2N  VSS sky130_fd_pr__res_high_po W=1.41 L=10.89
-xr3p      VDD  N3P  VSS sky130_fd_pr__res_high_po W=1.41 L=10.89  $ 2.78 kOhm, 4 units
+* The loads of nodes 2 and 3 drop about 0.5 V at tt, which keeps the next
+* tails out of triode at ff, 85 C, 1.71 V, where the unit current is 1.35
+* times that of tt. The loop gain dips below unity at the centre frequency,
+* and its phase at the notch's lower unity crossing rests on p1, so node 1's
+* load is about 0.4 of theirs and p1 sits near 5.4 MHz at tt and 7.3 MHz at
+* ss_cold_rc_low. Node 1 then sits high and stage 2's tails draw about 5%
+* more, so node 2's load is 5% shorter to hold its level for stage 3's tails.
+xr1p      VDD  N1P  VSS sky130_fd_pr__res_high_po W=1.41 L=3.52   $ 1.09 kOhm, a1 3.5
+xr1n      VDD  N1N  VSS sky130_fd_pr__res_high_po W=1.41 L=3.52
+xr2p      VDD  N2P  VSS sky130_fd_pr__res_high_po W=1.41 L=10.25  $ 2.64 kOhm, 4 units
+xr2n      VDD  N2N  VSS sky130_fd_pr__res_high_po W=1.41 L=10.25
+xr3p      VDD  N3P  VSS sky130_fd_pr__res_high_po W=1.41 L=10.89  $ 2.79 kOhm, 4 units
 xr3n      VDD  N3N  VSS sky130_fd_pr__res_high_po W=1.41 L=10.89
 
 * ------------------------------------------------------------------ node capacitors
-* Across each node pair, so each side sees twice the value. Sized on the
+* Across each node pair, so each side sees twice the value. Solved on the
 * extracted core, whose wiring and the extra capacitance that Magic finds
-* over each MIM add 14% to node 2 and 10% to node 3: xc2 and xc3 are that
-* much smaller than the schematic alone would need. xc1 centres the output
-* zero on its pole between ss_cold at BAND low, code 0 and ss_cold_rc_low at
-* BAND high, code 31.
-xc1       N1P  N1N  sky130_fd_pr__cap_mim_m3_1 W=73.80 L=73.80 MF=1  $ 10.9 pF, p1 3.8 MHz
-xc2       N2P  N2N  sky130_fd_pr__cap_mim_m3_1 W=12.28 L=12.28 MF=1  $ 0.31 pF, p2 79 MHz
-xc3       N3P  N3N  sky130_fd_pr__cap_mim_m3_1 W=16.96 L=16.96 MF=1  $ 0.59 pF, p3 43 MHz
+* over each MIM add about 15% to node 2 and 10% to node 3, for the zeros
+* of the stage fit's numerator on p2 to p4. xc1 centres the output zero on
+* its pole between ss_cold at BAND low, code 0 and ss_cold_rc_low at BAND
+* high, code 31.
+xc1       N1P  N1N  sky130_fd_pr__cap_mim_m3_1 W=81.46 L=81.46 MF=1  $ 13.3 pF, p1 5.4 MHz
+xc2       N2P  N2N  sky130_fd_pr__cap_mim_m3_1 W=14.32 L=14.32 MF=1  $ 0.42 pF, p2 64 MHz
+xc3       N3P  N3N  sky130_fd_pr__cap_mim_m3_1 W=17.24 L=17.24 MF=1  $ 0.61 pF, p3 42 MHz
 
 * ------------------------------------------------------------------ output cascodes
 * One 4/0.3 finger for each feed-forward 3 unit. They take the units' drain
