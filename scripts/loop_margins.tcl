@@ -73,8 +73,12 @@ proc margins::measure {rows} {
         if {($m0 - 1.0) * ($m1 - 1.0) < 0 || ($m1 == 1.0 && $m0 != 1.0)} {
             set share [expr {log($m0) / (log($m0) - log($m1))}]
             set phase [wrap [expr {$p0 + $share * ($p1 - $p0)}]]
-            lappend phase_margins [expr {180.0 - abs($phase)}]
             set crossover [expr {exp(log($f0) + $share * (log($f1) - log($f0)))}]
+            set margin [expr {180.0 - abs($phase)}]
+            if {[llength $phase_margins] == 0 || $margin < [tcl::mathfunc::min {*}$phase_margins]} {
+                set worst_crossing $crossover
+            }
+            lappend phase_margins $margin
         }
 
         # -180 degree crossings of the continuous phase
@@ -114,7 +118,8 @@ proc margins::measure {rows} {
     }
 
     return [list [tcl::mathfunc::min {*}$phase_margins] [tcl::mathfunc::min {*}$gain_margins] \
-                 $encirclements [expr {$crossover / 1e6}] [llength $phase_margins]]
+                 $encirclements [expr {$crossover / 1e6}] [llength $phase_margins] \
+                 [expr {$worst_crossing / 1e6}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -128,9 +133,10 @@ proc margins::report {arguments} {
     set worst_turns 0
     foreach argument $arguments {
         if {![regexp {^(\w+)=(.+)$} $argument -> label path]} {fail "'$argument' is not LABEL=FILE"}
-        lassign [measure [read_loop $path]] phase gain turns crossover count
+        lassign [measure [read_loop $path]] phase gain turns crossover count worst_crossing
         if {$turns != 0} {set phase -180.0}
         puts [format "pm_deg_%s = %.3f" $label $phase]
+        puts [format "pm_mhz_%s = %.3f" $label $worst_crossing]
         puts [format "gm_db_%s = %.3f" $label $gain]
         puts [format "encirclements_%s = %d" $label $turns]
         puts [format "crossover_mhz_%s = %.3f" $label $crossover]

@@ -93,6 +93,16 @@ test notch-fine {the notch's lower crossing misses 45 degrees} -body {
          [dict get $r unity_crossings_a] [near [dict get $r gm_db] 19.14 0.05]
 } -result {1 1 3 1}
 
+test notch-worst-crossing {the worst margin is placed at the notch, not at the last crossing} -body {
+    set r [margins a=[file tail $notch]]
+    list [near [dict get $r pm_mhz_a] 9.88 0.01] [near [dict get $r crossover_mhz_a] 721.8 0.5]
+} -result {1 1}
+
+test single-crossing {one crossing places the margin and the crossover together} -body {
+    set r [margins a=single_pole.dat]
+    list [near [dict get $r pm_mhz_a] 1.0 0.02] [near [dict get $r pm_mhz_a] [dict get $r crossover_mhz_a] 1e-9]
+} -result {1 1}
+
 test notch-coarse {on a 40-per-decade grid the same loop reads 49.4 degrees} -body {
     set r [margins a=[thinned $notch]]
     list [near [dict get $r pm_deg] 49.4 0.1] [dict get $r unity_crossings_a]

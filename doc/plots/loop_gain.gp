@@ -30,6 +30,7 @@ do for [corner in corners] {
     if (value("pm_deg_".corner) < value("pm_deg_".marked)) { marked = corner }
 }
 crossover = value("crossover_mhz_".marked) * 1e6
+worst_crossing = value("pm_mhz_".marked) * 1e6
 phase_margin = value("pm_deg_".marked)
 gain_margin = value("gm_db_".marked)
 
@@ -96,8 +97,9 @@ set format x "%.0s%c"
 set yrange [-240:30]
 set ytics 60
 set key off
-set arrow 5 from crossover, -180 to crossover, -180 + phase_margin heads size screen 0.008, 30 lc "#202020"
-set label 2 sprintf("PM %.1f deg (%s)", phase_margin, marked) at crossover, -180 + phase_margin / 2 right offset -0.8, 0
+set arrow 5 from worst_crossing, -180 to worst_crossing, -180 + phase_margin heads size screen 0.008, 30 lc "#202020"
+set arrow 7 from worst_crossing, graph 0 to worst_crossing, graph 1 nohead dashtype 3 lc "#808080"
+set label 2 sprintf("PM %.1f deg (%s)", phase_margin, marked) at worst_crossing, -180 + phase_margin / 2 right offset -0.8, 0
 set arrow 6 from 1e4, -180 to 2e10, -180 nohead lc "#808080"
 
 plot for [i = 1:words(corners)] corner_file(word(corners, i)) skip 1 \
