@@ -60,29 +60,24 @@ test three-pole-k2 {three poles, gain 2: 67.6 degrees and 12.04 dB} -body {
 # about 5 degrees better.
 set notch [file join $cases loop_notch_ss_cold_rc_low.dat]
 
+source [file join $root scripts sweep.tcl]
+
 proc thinned {path} {
-    set handle [open $path r]
-    set rows {}
-    foreach line [split [read $handle] "\n"] {
-        if {[regexp {^\s*([-+0-9.eE]+)\s+\S+\s+\S+\s*$} $line -> frequency]} {
-            lappend rows [list $frequency $line]
-        }
-    }
-    close $handle
+    set rows [sweep::read $path 3]
+
     # ngspice's ac dec 40 1e4 20e9 takes 252 equal steps in log frequency
-    set grid {}
-    for {set k 0} {$k <= 252} {incr k} {lappend grid [expr {1e4 * pow(2e6, $k / 252.0)}]}
     set kept {}
-    foreach target $grid {
+    for {set k 0} {$k <= 252} {incr k} {
+        set target [expr {1e4 * pow(2e6, $k / 252.0)}]
         set best ""
         foreach row $rows {
             set distance [expr {abs([lindex $row 0] - $target)}]
             if {$best eq "" || $distance < $best} {
                 set best $distance
-                set line [lindex $row 1]
+                set nearest $row
             }
         }
-        if {[lindex $kept end] ne $line} {lappend kept $line}
+        if {[lindex $kept end] ne $nearest} {lappend kept $nearest}
     }
     return [makeFile [join $kept "\n"] loop_notch_thinned.dat]
 }
