@@ -132,7 +132,7 @@ The macro meets the rows of section 2 under the following conditions:
 - PD is high while VDD ramps. The sequencer's flops come up in any state, and only PD clears them.
 - CODE4 to CODE0 and BAND are static while the modulator runs.
 - CLK runs at 40 MHz whenever PD is low. It clocks the sequencer and, through the clock gate, the charge pump of the bank switches and the clamp, so the boost rail is only held while it runs.
-- SUMP and SUMN carry the modulator's DAC resistors (10 kOhm each in the benches), driven from 0.6 VDD plus or minus the DAC reference of 0.25 V, and OUTP and OUTN drive the second resonator's input resistors (10 kOhm each), returning to 0.6 VDD.
+- SUMP and SUMN carry the modulator's DAC resistors, driven from 0.6 VDD plus or minus the DAC reference of 0.25 V, and OUTP and OUTN drive the second resonator's input resistors, returning to 0.6 VDD. The circuit rows of section 2 are measured with these four resistors drawn as res_high_po, W = 1 um, L = 29.6 um (10 kOhm nominal), at the macro's own corner, except the noise row, which runs the amplifier alone on the resonator's admittance at 10 MHz.
 - INP and INN are driven at a common mode of 0.6 VDD. The benches drive them from 50 Ohm.
 
 ## 7. Figures outside the rows
